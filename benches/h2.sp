@@ -1,0 +1,41 @@
+* Cutsail h2: second harmonic at 0 dBm output, one mismatch sample
+
+.include src/cutsail.sp
+.include benches/fixture.sp
+
+.param f0=2.45e9 pin_dbm=-20
+.param emf={sqrt(200*1e-3*pow(10, pin_dbm/10))}
+.param lg_from=0 lg_to=0 lg_at=1
+.param pd_from=0 pd_to=0 pd_at=1
+
+xdut inp inn outp outn vdd vss iref lg pd cutsail
+
+.save v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 6.4p 80n 0 6.4p
+wrdata h2_small.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn)
+
+* two steps toward 0 dBm out, each from the gain of the run before
+shell tclsh $ROOT/measure/figures.tcl drive h2_small.txt 0 drive1.raw
+load drive1.raw
+set drive = $&emf
+setplot tran1
+alter @vinp[sin] = [ 0 $drive 2.45e9 ]
+alter @vinn[sin] = [ 0 -$drive 2.45e9 ]
+tran 6.4p 80n 0 6.4p
+wrdata h2_step.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn)
+
+shell tclsh $ROOT/measure/figures.tcl drive h2_step.txt 0 drive2.raw
+load drive2.raw
+set drive = $&emf
+setplot tran2
+alter @vinp[sin] = [ 0 $drive 2.45e9 ]
+alter @vinn[sin] = [ 0 -$drive 2.45e9 ]
+tran 6.4p 80n 0 6.4p
+wrdata h2_final.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn)
+.endc
+
+.end

@@ -1,0 +1,282 @@
+# Bench figures from the runs' wrdata tables
+
+source [file join [file dirname [info script]] tone.tcl]
+
+namespace eval figures {
+    variable f0 2.45e9
+    variable z0 50.0
+    variable periods 10
+}
+
+# Port waves
+# A port source's EMF is its node voltage less z0 times its branch current,
+# because ngspice counts that current into the source's positive node.
+proc figures::emf {table side} {
+    variable z0
+    set node [table::column $table v(in$side)]
+    set current [table::column $table i(vin$side)]
+    set emf {}
+    foreach v $node i $current {
+        lappend emf [expr {$v - $z0 * $i}]
+    }
+    return $emf
+}
+
+proc figures::difference {a b} {
+    set result {}
+    foreach x $a y $b {
+        lappend result [expr {$x - $y}]
+    }
+    return $result
+}
+
+proc figures::dbm {watts} {
+    if {!($watts > 0)} {
+        error "no power to express in dBm ($watts W)"
+    }
+    return [expr {10.0 * log10($watts / 1e-3)}]
+}
+
+# Powers at the end of a run
+# Input is the available power of both sources, output the power into both
+# 50 ohm loads, each from the fundamental of the differential wave.
+proc figures::powers {table gap} {
+    variable f0
+    variable periods
+    set time [table::column $table time]
+    set t_end [lindex $time end]
+
+    set output [difference [table::column $table v(outp)] [table::column $table v(outn)]]
+    tone::settled $time $output $f0 $t_end $periods $gap
+
+    set source [difference [emf $table p] [emf $table n]]
+    set source_amplitude [tone::fundamental $time $source $f0 $t_end $periods]
+    set output_amplitude [tone::fundamental $time $output $f0 $t_end $periods]
+    set pin [expr {$source_amplitude ** 2 / 800.0}]
+    set pout [expr {$output_amplitude ** 2 / 200.0}]
+    return [dict create pin_dbm [dbm $pin] pout_dbm [dbm $pout] \
+            gain_db [expr {[dbm $pout] - [dbm $pin]}] pin_w $pin pout_w $pout]
+}
+
+proc figures::run_length {table} {
+    set time [table::column $table time]
+    return [expr {[lindex $time end] - [lindex $time 0]}]
+}
+
+# Mean over whole periods at the end of a run
+proc figures::mean_at_end {table name} {
+    variable f0
+    variable periods
+    set time [table::column $table time]
+    set samples [tone::window $time [table::column $table $name] $f0 [lindex $time end] $periods]
+    return [lindex [tone::harmonic $samples 0 $periods] 0]
+}
+
+# Mean of a column between two times, by trapezoids
+proc figures::mean_between {table name t_from t_to} {
+    set time [table::column $table time]
+    set values [table::column $table $name]
+    if {[lindex $time 0] > $t_from || [lindex $time end] < $t_to} {
+        error [format "column %s does not cover %.1f to %.1f ns" $name [expr {$t_from * 1e9}] [expr {$t_to * 1e9}]]
+    }
+    set area 0.0
+    foreach t0 [lrange $time 0 end-1] t1 [lrange $time 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set a [expr {max($t0, $t_from)}]
+        set b [expr {min($t1, $t_to)}]
+        if {$b <= $a} {
+            continue
+        }
+        set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+        set va [expr {$v0 + $slope * ($a - $t0)}]
+        set vb [expr {$v0 + $slope * ($b - $t0)}]
+        set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
+    }
+    return [expr {$area / ($t_to - $t_from)}]
+}
+
+proc figures::line {name value {format %.6g}} {
+    return "$name = [format $format $value]"
+}
+
+# Benches
+
+proc figures::func {path} {
+    set table [table::read $path]
+    set result [powers $table 100e-9]
+    return [list [line hg_gain_db [dict get $result gain_db]]]
+}
+
+proc figures::gain {high_path low_path} {
+    set high [table::read $high_path]
+    set low [table::read $low_path]
+    set hg [powers $high [expr {[run_length $high] / 2}]]
+    set lg [powers $low [expr {[run_length $low] / 2}]]
+    set hg_db [dict get $hg gain_db]
+    set lg_db [dict get $lg gain_db]
+    return [list [line hg_db $hg_db] [line step_db [expr {$hg_db - $lg_db}]] \
+            [format "# low gain %.4f dB" $lg_db]]
+}
+
+# The drive run must sit at 4 dBm less the small-signal gain. Straight-line
+# resampling at T/64 steps reads a tone about 0.01 dB low, so the drive may
+# read up to 0.03 dB off; more than that means a wrong drive.
+proc figures::lin {small_path drive_path pairs_path} {
+    set small [table::read $small_path]
+    set drive [table::read $drive_path]
+    set low [powers $small [expr {[run_length $small] / 2}]]
+    set high [powers $drive [expr {[run_length $drive] / 2}]]
+
+    set wanted [expr {4.0 - [dict get $low gain_db]}]
+    set pin_dbm [dict get $high pin_dbm]
+    if {abs($pin_dbm - $wanted) > 0.03} {
+        error [format "drive run at %.3f dBm, not at 4 dBm less the gain (%.3f dBm)" $pin_dbm $wanted]
+    }
+
+    set supply [expr {[mean_at_end $drive v(supply)] * -[mean_at_end $drive i(vsupply)]}]
+    set pae [expr {100.0 * ([dict get $high pout_w] - [dict get $high pin_w]) / $supply}]
+
+    # whole drive run, start-up included
+    lassign [tone::peak_abs_difference $drive [read_pairs $pairs_path]] vds pair
+    return [list [line pout_dbm [dict get $high pout_dbm]] [line vds_max_v $vds] [line pae_pct $pae] \
+            [format "# drive %.3f dBm, worst device %s" $pin_dbm [join $pair " to "]]]
+}
+
+# Device terminal pairs, one device a line: name, drain node, source node
+proc figures::read_pairs {path} {
+    if {[catch {open $path r} channel]} {
+        error "device list $path: cannot open"
+    }
+    set pairs {}
+    set number 0
+    foreach row [split [read $channel] \n] {
+        incr number
+        set row [string trim $row]
+        if {$row eq "" || [string index $row 0] eq "*"} {
+            continue
+        }
+        if {[llength $row] != 3} {
+            close $channel
+            error "device list $path line $number: expected a name, a drain and a source"
+        }
+        lappend pairs [lrange $row 1 2]
+    }
+    close $channel
+    if {[llength $pairs] == 0} {
+        error "device list $path: no devices"
+    }
+    return $pairs
+}
+
+proc figures::h2 {path} {
+    variable f0
+    variable periods
+    set table [table::read $path]
+    set result [powers $table [expr {[run_length $table] / 2}]]
+    set time [table::column $table time]
+    set output [difference [table::column $table v(outp)] [table::column $table v(outn)]]
+    set samples [tone::window $time $output $f0 [lindex $time end] $periods]
+    set first [lindex [tone::harmonic $samples 1 $periods] 0]
+    set second [lindex [tone::harmonic $samples 2 $periods] 0]
+    if {!($second > 0)} {
+        error "no second harmonic at all in $path"
+    }
+    return [list [line hd2_dbc [expr {20.0 * log10($second / $first)}]] \
+            [format "# output %.3f dBm" [dict get $result pout_dbm]]]
+}
+
+# Conduction angle: the share of a period, over the last whole periods, in
+# which the drain current is above 1 % of its peak
+proc figures::angle {path column} {
+    variable f0
+    variable periods
+    set table [table::read $path]
+    set result [powers $table [expr {[run_length $table] / 2}]]
+    set time [table::column $table time]
+    set samples [tone::window $time [tone::real_column $table $column] $f0 [lindex $time end] $periods]
+    set peak [tcl::mathfunc::max {*}$samples]
+    if {!($peak > 0)} {
+        error "no drain current in $path"
+    }
+    set conducting 0
+    foreach x $samples {
+        if {$x > 0.01 * $peak} {
+            incr conducting
+        }
+    }
+    return [list [line angle_deg [expr {360.0 * $conducting / [llength $samples]}]] \
+            [line peak_ma [expr {1e3 * $peak}]] \
+            [format "# drive %.3f dBm, output %.3f dBm" [dict get $result pin_dbm] [dict get $result pout_dbm]]]
+}
+
+# Idle currents, each the mean of the last 10 ns, refused when it moved by
+# more than 1 % plus 1 nA from the 10 ns before
+proc figures::settled_mean {table name} {
+    set time [table::column $table time]
+    set t_end [lindex $time end]
+    set span 10e-9
+    set now [mean_between $table $name [expr {$t_end - $span}] $t_end]
+    set before [mean_between $table $name [expr {$t_end - 2 * $span}] [expr {$t_end - $span}]]
+    if {abs($now - $before) > 0.01 * abs($now) + 1e-9} {
+        error [format "%s not settled: %.4g A, then %.4g A" $name $before $now]
+    }
+    return $now
+}
+
+proc figures::idle {on_path pd_path} {
+    set on [table::read $on_path]
+    set pd [table::read $pd_path]
+    set supply [mean_at_end $on v(supply)]
+    foreach {key name} {vdd i(vvdd_meter) iref i(viref_meter) left i(l.xdut.xlfp.l1) right i(l.xdut.xlfn.l1)} {
+        set quiescent($key) [settled_mean $on $name]
+    }
+    foreach {key name} {vdd i(vvdd_meter) iref i(viref_meter)} {
+        set off($key) [settled_mean $pd $name]
+    }
+    set pq [expr {1e3 * $supply * ($quiescent(vdd) + $quiescent(iref))}]
+    set ipd [expr {1e6 * ($off(vdd) + $off(iref))}]
+    return [list [line pq_mw $pq] [line ipd_ua $ipd] \
+            [line side_p_ma [expr {1e3 * $quiescent(left)}]] \
+            [line side_n_ma [expr {1e3 * $quiescent(right)}]] \
+            [line vdd_on_ma [expr {1e3 * $quiescent(vdd)}]] \
+            [line iref_on_ua [expr {1e6 * $quiescent(iref)}]] \
+            [line vdd_pd_ua [expr {1e6 * $off(vdd)}]] \
+            [line iref_pd_ua [expr {1e6 * $off(iref)}]]]
+}
+
+# Next drive for a run that must reach a given output
+# The gain of the run just read is taken to hold at the new drive. ngspice
+# loads the answer as an ASCII rawfile, the one format its control language reads.
+proc figures::drive {path target_dbm raw_path} {
+    set table [table::read $path]
+    set result [powers $table [expr {[run_length $table] / 2}]]
+    set pin_dbm [expr {[dict get $result pin_dbm] + $target_dbm - [dict get $result pout_dbm]}]
+    set emf [expr {sqrt(200.0 * 1e-3 * 10.0 ** ($pin_dbm / 10.0))}]
+
+    set channel [open $raw_path w]
+    puts $channel "Title: drive\nDate: none\nPlotname: drive\nFlags: real"
+    puts $channel "No. Variables: 1\nNo. Points: 1\nVariables:\n\t0\temf\tvoltage\nValues:"
+    puts $channel [format " 0\t%.12e" $emf]
+    close $channel
+    return [list [format "# next drive %.4f dBm, EMF %.6f V per side" $pin_dbm $emf]]
+}
+
+proc figures::main {arguments} {
+    set usage "usage: tclsh figures.tcl func FILE | gain HG LG | lin SMALL DRIVE DEVICES | h2 FILE | idle ON PD | angle FILE COLUMN | drive FILE TARGET_DBM RAW"
+    set bench [lindex $arguments 0]
+    set counts {func 1 gain 2 lin 3 h2 1 idle 2 angle 2 drive 3}
+    if {![dict exists $counts $bench] || [llength $arguments] != [dict get $counts $bench] + 1} {
+        error $usage
+    }
+    if {$bench eq "drive" && ![string is double -strict [lindex $arguments 2]]} {
+        error "TARGET_DBM must be a number in dBm, got \"[lindex $arguments 2]\""
+    }
+    puts [join [$bench {*}[lrange $arguments 1 end]] \n]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {figures::main $::argv} message]} {
+        puts stderr "figures: $message"
+        exit 1
+    }
+}
