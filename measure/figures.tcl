@@ -39,12 +39,16 @@ proc figures::dbm {watts} {
 
 # Powers at the end of a run
 # Input is the available power of both sources, output the power into both
-# 50 ohm loads, each from the fundamental of the differential wave.
-proc figures::powers {table gap} {
+# 50 ohm loads, each from the fundamental of the differential wave. The
+# settling window sits gap earlier, half the run unless given.
+proc figures::powers {table {gap {}}} {
     variable f0
     variable periods
     set time [table::column $table time]
     set t_end [lindex $time end]
+    if {$gap eq ""} {
+        set gap [expr {($t_end - [lindex $time 0]) / 2}]
+    }
 
     set output [difference [table::column $table v(outp)] [table::column $table v(outn)]]
     tone::settled $time $output $f0 $t_end $periods $gap
@@ -56,11 +60,6 @@ proc figures::powers {table gap} {
     set pout [expr {$output_amplitude ** 2 / 200.0}]
     return [dict create pin_dbm [dbm $pin] pout_dbm [dbm $pout] \
             gain_db [expr {[dbm $pout] - [dbm $pin]}] pin_w $pin pout_w $pout]
-}
-
-proc figures::run_length {table} {
-    set time [table::column $table time]
-    return [expr {[lindex $time end] - [lindex $time 0]}]
 }
 
 # Mean over whole periods at the end of a run
@@ -110,8 +109,8 @@ proc figures::func {path} {
 proc figures::gain {high_path low_path} {
     set high [table::read $high_path]
     set low [table::read $low_path]
-    set hg [powers $high [expr {[run_length $high] / 2}]]
-    set lg [powers $low [expr {[run_length $low] / 2}]]
+    set hg [powers $high]
+    set lg [powers $low]
     set hg_db [dict get $hg gain_db]
     set lg_db [dict get $lg gain_db]
     return [list [line hg_db $hg_db] [line step_db [expr {$hg_db - $lg_db}]] \
@@ -124,8 +123,8 @@ proc figures::gain {high_path low_path} {
 proc figures::lin {small_path drive_path pairs_path} {
     set small [table::read $small_path]
     set drive [table::read $drive_path]
-    set low [powers $small [expr {[run_length $small] / 2}]]
-    set high [powers $drive [expr {[run_length $drive] / 2}]]
+    set low [powers $small]
+    set high [powers $drive]
 
     set wanted [expr {4.0 - [dict get $low gain_db]}]
     set pin_dbm [dict get $high pin_dbm]
@@ -172,7 +171,7 @@ proc figures::h2 {path} {
     variable f0
     variable periods
     set table [table::read $path]
-    set result [powers $table [expr {[run_length $table] / 2}]]
+    set result [powers $table]
     set time [table::column $table time]
     set output [difference [table::column $table v(outp)] [table::column $table v(outn)]]
     set samples [tone::window $time $output $f0 [lindex $time end] $periods]
@@ -191,7 +190,7 @@ proc figures::angle {path column} {
     variable f0
     variable periods
     set table [table::read $path]
-    set result [powers $table [expr {[run_length $table] / 2}]]
+    set result [powers $table]
     set time [table::column $table time]
     set samples [tone::window $time [tone::real_column $table $column] $f0 [lindex $time end] $periods]
     set peak [tcl::mathfunc::max {*}$samples]
@@ -249,7 +248,7 @@ proc figures::idle {on_path pd_path} {
 # loads the answer as an ASCII rawfile, the one format its control language reads.
 proc figures::drive {path target_dbm raw_path} {
     set table [table::read $path]
-    set result [powers $table [expr {[run_length $table] / 2}]]
+    set result [powers $table]
     set pin_dbm [expr {[dict get $result pin_dbm] + $target_dbm - [dict get $result pout_dbm]}]
     set emf [expr {sqrt(200.0 * 1e-3 * 10.0 ** ($pin_dbm / 10.0))}]
 
