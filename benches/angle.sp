@@ -1,4 +1,4 @@
-* Cutsail angle: input device current at the linearity drive, schematic only
+* Cutsail angle: input device current at the P1dB drive, both modes
 
 .include src/cutsail.sp
 .include benches/fixture.sp
@@ -11,24 +11,70 @@
 xdut inp inn outp outn vdd vss iref lg pd cutsail
 
 .save v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn)
-.save @m.xdut.xcore.xpair.xm1p.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 6.4p 80n 0 6.4p
-wrdata angle_small.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn)
 
-shell tclsh $ROOT/measure/figures.tcl drive angle_small.txt 4 drive.raw
-load drive.raw
-set drive = $&emf
-setplot tran1
-alter @vinp[sin] = [ 0 $drive 2.45e9 ]
-alter @vinn[sin] = [ 0 -$drive 2.45e9 ]
+* M1 (p side) is one device in the schematic and one device a finger when
+* extracted, where its drain current is the sum over the fingers.
+shell tclsh $ROOT/measure/figures.tcl fingers cells.spice fingers.raw
+load fingers.raw
+set fingers = ( $&finger )
+let lowest = vecmin(finger)
+set schematic = 0
+if lowest lt 0
+  set schematic = 1
+end
 
-tran 6.4p 80n 0 6.4p
-let id_m1p = @m.xdut.xcore.xpair.xm1p.msky130_fd_pr__nfet_01v8[id]
-wrdata angle_drive.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn) id_m1p
+* High gain, then low gain, each from its -20 dBm gain. The reset that
+* applies lg also puts the sources back to -20 dBm. The search starts at
+* 8 dBm out and stops at 1 dB of compression or after 10 runs.
+set lg_level = 0
+foreach mode hg lg
+  alterparam lg_from=$lg_level
+  alterparam lg_to=$lg_level
+  reset
+
+  * reset drops the saves made here, so they follow it
+  if $schematic
+    save @m.xdut.xcore.xpair.xm1p.msky130_fd_pr__nfet_01v8[id]
+  else
+    foreach device $fingers
+      save @m.xdut.xcore.x{$device}.msky130_fd_pr__nfet_01v8[id]
+    end
+  end
+
+  tran 6.4p 80n 0 6.4p
+  wrdata angle_{$mode}_small.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn)
+  shell rm -f angle_{$mode}_history.txt
+  shell tclsh $ROOT/measure/figures.tcl drive angle_{$mode}_small.txt 8 drive.raw
+
+  repeat 10
+    load drive.raw
+    set drive = $&emf
+    alter @vinp[sin] = [ 0 $drive 2.45e9 ]
+    alter @vinn[sin] = [ 0 -$drive 2.45e9 ]
+    tran 6.4p 80n 0 6.4p
+
+    if $schematic
+      let id_m1p = @m.xdut.xcore.xpair.xm1p.msky130_fd_pr__nfet_01v8[id]
+    else
+      let id_m1p = 0 * time
+      foreach device $fingers
+        let id_m1p = id_m1p + @m.xdut.xcore.x{$device}.msky130_fd_pr__nfet_01v8[id]
+      end
+    end
+    wrdata angle_{$mode}_last.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn) id_m1p
+
+    shell tclsh $ROOT/measure/figures.tcl search angle_{$mode}_small.txt angle_{$mode}_last.txt angle_{$mode}_history.txt drive.raw
+    load drive.raw
+    if done gt 0.5
+      break
+    end
+  end
+  set lg_level = 1
+end
 .endc
 
 .end

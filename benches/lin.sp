@@ -11,8 +11,8 @@
 xdut inp inn outp outn vdd vss iref lg pd cutsail
 
 .save v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn) v(supply) i(vsupply)
-.save v(vss) v(iref) v(xdut.dp) v(xdut.dn) v(xdut.xcore.xpair.cp) v(xdut.xcore.xpair.cn)
-.save v(xdut.xcore.xgainsel.sw) v(xdut.xcore.vbias)
+.save v(vss) v(iref) v(xdut.dp) v(xdut.dn) v(xdut.xcore.cp) v(xdut.xcore.cn)
+.save v(xdut.xcore.sw) v(xdut.xcore.vbias) v(xdut.xcore.casb)
 
 .control
 set wr_singlescale
@@ -29,7 +29,7 @@ alter @vinp[sin] = [ 0 $drive 2.45e9 ]
 alter @vinn[sin] = [ 0 -$drive 2.45e9 ]
 
 tran 6.4p 80n 0 6.4p
-wrdata lin_drive.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn) v(supply) i(vsupply) v(vss) v(iref) v(xdut.dp) v(xdut.dn) v(xdut.xcore.xpair.cp) v(xdut.xcore.xpair.cn) v(xdut.xcore.xgainsel.sw) v(xdut.xcore.vbias)
+wrdata lin_drive.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn) v(supply) i(vsupply) v(vss) v(iref) v(xdut.dp) v(xdut.dn) v(xdut.xcore.cp) v(xdut.xcore.cn) v(xdut.xcore.sw) v(xdut.xcore.vbias) v(xdut.xcore.casb)
 .endc
 
 .end

@@ -185,17 +185,16 @@ proc figures::h2 {path} {
 }
 
 # Conduction angle: the share of a period, over the last whole periods, in
-# which the drain current is above 1 % of its peak
-proc figures::angle {path column} {
+# which the drain current is above 1 % of its peak. A fine grid of 1024
+# points a period keeps the reading within 0.4 degrees.
+proc figures::conduction {table column} {
     variable f0
     variable periods
-    set table [table::read $path]
-    set result [powers $table]
     set time [table::column $table time]
-    set samples [tone::window $time [tone::real_column $table $column] $f0 [lindex $time end] $periods]
+    set samples [tone::window $time [tone::real_column $table $column] $f0 [lindex $time end] $periods 1024]
     set peak [tcl::mathfunc::max {*}$samples]
     if {!($peak > 0)} {
-        error "no drain current in $path"
+        error "no drain current in column $column"
     }
     set conducting 0
     foreach x $samples {
@@ -203,9 +202,226 @@ proc figures::angle {path column} {
             incr conducting
         }
     }
-    return [list [line angle_deg [expr {360.0 * $conducting / [llength $samples]}]] \
-            [line peak_ma [expr {1e3 * $peak}]] \
+    return [list [expr {360.0 * $conducting / [llength $samples]}] $peak]
+}
+
+proc figures::angle {path column} {
+    set table [table::read $path]
+    set result [powers $table]
+    lassign [conduction $table $column] angle peak
+    return [list [line angle_deg $angle] [line peak_ma [expr {1e3 * $peak}]] \
             [format "# drive %.3f dBm, output %.3f dBm" [dict get $result pin_dbm] [dict get $result pout_dbm]]]
+}
+
+# M1's fingers in the core's netlist
+# The extracted core has one device a finger, numbered by the extractor, with
+# drain and source either way round; BSIM4 reports a finger's drain current
+# the same way for both, so the bench sums them as they are. Each finger of
+# M1 (p side) is written as its number. The schematic core has M1 as the
+# single device xm1p in xpair, written as -1.
+proc figures::fingers {cells_path raw_path} {
+    if {[catch {open $cells_path r} channel]} {
+        error "netlist $cells_path: cannot open"
+    }
+    set text [read $channel]
+    close $channel
+
+    set inside 0
+    set codes {}
+    set schematic 0
+    foreach row [split $text \n] {
+        set row [string tolower [string trim $row]]
+        if {[regexp {^\.subckt\s+cutsail_core\s} $row]} {
+            set inside 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[string match .ends* $row]} {
+            break
+        }
+        if {[regexp {^xpair\s.*\spair$} $row]} {
+            set schematic 1
+        } elseif {[regexp {^x(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet_01v8\s} $row -> number drain gate source]} {
+            if {$gate ne "xpair_bp"} {
+                continue
+            }
+            if {[lsort [list $drain $source]] eq {cp vss}} {
+                lappend codes $number
+            } else {
+                error "netlist $cells_path: device x$number on xpair_bp runs from $drain to $source, not between cp and vss"
+            }
+        }
+    }
+    if {!$inside} {
+        error "netlist $cells_path: no subcircuit cutsail_core"
+    }
+    if {$schematic && [llength $codes] > 0} {
+        error "netlist $cells_path: both the schematic pair and drawn fingers of M1"
+    }
+    if {$schematic} {
+        set codes {-1}
+    } elseif {[llength $codes] == 0} {
+        error "netlist $cells_path: no finger of M1 (gate xpair_bp, between cp and vss)"
+    }
+
+    set channel [open $raw_path w]
+    puts $channel "Title: fingers\nDate: none\nPlotname: fingers\nFlags: real"
+    puts $channel "No. Variables: 1\nNo. Points: [llength $codes]\nVariables:\n\t0\tfinger\tvoltage\nValues:"
+    set index 0
+    foreach code $codes {
+        puts $channel " $index\t$code"
+        incr index
+    }
+    close $channel
+    return [list [format "# M1 (p side): %s" \
+            [expr {$schematic ? "the schematic device" : "[llength $codes] fingers"}]]]
+}
+
+# P1dB search
+# Each drive run is added to the history as input, output, gain and
+# compression against the -20 dBm gain. Above the expansion the compression
+# rises with drive, so the next drive comes from the runs on either side of
+# 1 dB, or from a step up or down until both sides are found.
+namespace eval figures {
+    variable compression_target 1.0
+    variable compression_tolerance 0.05
+}
+
+proc figures::read_history {path} {
+    set runs {}
+    if {![file exists $path]} {
+        return $runs
+    }
+    set channel [open $path r]
+    set number 0
+    foreach row [split [read $channel] \n] {
+        incr number
+        if {[string trim $row] eq ""} {
+            continue
+        }
+        if {[llength $row] != 4} {
+            close $channel
+            error "history $path line $number: expected input, output, gain and compression"
+        }
+        foreach x $row {
+            if {![string is double -strict $x]} {
+                close $channel
+                error "history $path line $number: \"$x\" is not a number"
+            }
+        }
+        lappend runs $row
+    }
+    close $channel
+    return $runs
+}
+
+proc figures::next_drive {runs} {
+    variable compression_target
+    set below {}
+    set above {}
+    foreach run $runs {
+        lassign $run pin - - compression
+        if {$compression < $compression_target} {
+            if {$below eq "" || $pin > [lindex $below 0]} {
+                set below [list $pin $compression]
+            }
+        } elseif {$above eq "" || $pin < [lindex $above 0]} {
+            set above [list $pin $compression]
+        }
+    }
+
+    if {$below ne "" && $above ne ""} {
+        lassign $below pin_low c_low
+        lassign $above pin_high c_high
+        set pin [expr {$pin_low + ($compression_target - $c_low) * ($pin_high - $pin_low) / ($c_high - $c_low)}]
+        # keep a tenth of the bracket clear of either end, so that it shrinks
+        set margin [expr {0.1 * ($pin_high - $pin_low)}]
+        return [expr {min(max($pin, $pin_low + $margin), $pin_high - $margin)}]
+    }
+    if {$above ne ""} {
+        return [expr {[lindex $above 0] - 3.0}]
+    }
+    return [expr {[lindex $below 0] + 2.0}]
+}
+
+# ngspice loads the drive as an ASCII rawfile, the one format its control
+# language reads. A search adds the flag done beside the EMF.
+proc figures::write_drive {raw_path pin_dbm {done {}}} {
+    set emf [expr {sqrt(200.0 * 1e-3 * 10.0 ** ($pin_dbm / 10.0))}]
+    set names [list emf]
+    set values [list [format %.12e $emf]]
+    if {$done ne ""} {
+        lappend names done
+        lappend values $done
+    }
+    set channel [open $raw_path w]
+    puts $channel "Title: drive\nDate: none\nPlotname: drive\nFlags: real"
+    puts $channel "No. Variables: [llength $names]\nNo. Points: 1\nVariables:"
+    set index 0
+    foreach name $names {
+        puts $channel "\t$index\t$name\tvoltage"
+        incr index
+    }
+    puts $channel "Values:\n 0\t[join $values \n\t]"
+    close $channel
+    return $emf
+}
+
+proc figures::search {small_path last_path history_path raw_path} {
+    variable compression_target
+    variable compression_tolerance
+    set small [powers [table::read $small_path]]
+    set last [powers [table::read $last_path]]
+    set compression [expr {[dict get $small gain_db] - [dict get $last gain_db]}]
+
+    set channel [open $history_path a]
+    puts $channel [format "%.6f %.6f %.6f %.6f" [dict get $last pin_dbm] [dict get $last pout_dbm] \
+            [dict get $last gain_db] $compression]
+    close $channel
+
+    if {abs($compression - $compression_target) <= $compression_tolerance} {
+        set pin [dict get $last pin_dbm]
+        set done 1
+    } else {
+        set pin [next_drive [read_history $history_path]]
+        set done 0
+    }
+    set emf [write_drive $raw_path $pin $done]
+    return [list [format "# run at %.3f dBm compressed %.3f dB; next drive %.4f dBm, EMF %.6f V per side, done %d" \
+            [dict get $last pin_dbm] $compression $pin $emf $done]]
+}
+
+# The last run of a search must be the one that met 1 dB, and must be the
+# last line of the history; anything else is a search that ran out of runs.
+proc figures::p1db {mode small_path last_path history_path column} {
+    variable compression_target
+    variable compression_tolerance
+    set small [powers [table::read $small_path]]
+    if {abs([dict get $small pin_dbm] + 20.0) > 0.05} {
+        error [format "%s small-signal run at %.3f dBm, not at -20 dBm" $mode [dict get $small pin_dbm]]
+    }
+    set table [table::read $last_path]
+    set last [powers $table]
+    set runs [read_history $history_path]
+    if {[llength $runs] == 0} {
+        error "history $history_path holds no run"
+    }
+    set compression [expr {[dict get $small gain_db] - [dict get $last gain_db]}]
+    if {abs($compression - $compression_target) > $compression_tolerance} {
+        error [format "%s search ended %.3f dB compressed after %d runs, not at 1 dB" \
+                $mode $compression [llength $runs]]
+    }
+    if {abs([lindex $runs end 0] - [dict get $last pin_dbm]) > 1e-3} {
+        error "$mode search: the last run is not the last line of $history_path"
+    }
+    lassign [conduction $table $column] angle peak
+    return [list [line ${mode}_angle_deg $angle] [line ${mode}_peak_ma [expr {1e3 * $peak}]] \
+            [line ${mode}_pin_p1db_dbm [dict get $last pin_dbm]] \
+            [line ${mode}_pout_p1db_dbm [dict get $last pout_dbm]] \
+            [line ${mode}_gain_db [dict get $small gain_db]] \
+            [line ${mode}_runs [llength $runs] %d]]
 }
 
 # Idle currents, each the mean of the last 10 ns, refused when it moved by
@@ -244,26 +460,19 @@ proc figures::idle {on_path pd_path} {
 }
 
 # Next drive for a run that must reach a given output
-# The gain of the run just read is taken to hold at the new drive. ngspice
-# loads the answer as an ASCII rawfile, the one format its control language reads.
+# The gain of the run just read is taken to hold at the new drive.
 proc figures::drive {path target_dbm raw_path} {
     set table [table::read $path]
     set result [powers $table]
     set pin_dbm [expr {[dict get $result pin_dbm] + $target_dbm - [dict get $result pout_dbm]}]
-    set emf [expr {sqrt(200.0 * 1e-3 * 10.0 ** ($pin_dbm / 10.0))}]
-
-    set channel [open $raw_path w]
-    puts $channel "Title: drive\nDate: none\nPlotname: drive\nFlags: real"
-    puts $channel "No. Variables: 1\nNo. Points: 1\nVariables:\n\t0\temf\tvoltage\nValues:"
-    puts $channel [format " 0\t%.12e" $emf]
-    close $channel
+    set emf [write_drive $raw_path $pin_dbm]
     return [list [format "# next drive %.4f dBm, EMF %.6f V per side" $pin_dbm $emf]]
 }
 
 proc figures::main {arguments} {
-    set usage "usage: tclsh figures.tcl func FILE | gain HG LG | lin SMALL DRIVE DEVICES | h2 FILE | idle ON PD | angle FILE COLUMN | drive FILE TARGET_DBM RAW"
+    set usage "usage: tclsh figures.tcl func FILE | gain HG LG | lin SMALL DRIVE DEVICES | h2 FILE | idle ON PD | angle FILE COLUMN | drive FILE TARGET_DBM RAW | search SMALL LAST HISTORY RAW | p1db MODE SMALL LAST HISTORY COLUMN | fingers CELLS RAW"
     set bench [lindex $arguments 0]
-    set counts {func 1 gain 2 lin 3 h2 1 idle 2 angle 2 drive 3}
+    set counts {func 1 gain 2 lin 3 h2 1 idle 2 angle 2 drive 3 search 4 p1db 5 fingers 2}
     if {![dict exists $counts $bench] || [llength $arguments] != [dict get $counts $bench] + 1} {
         error $usage
     }

@@ -2,11 +2,14 @@
 
 .subckt replica iref vbias vss
 
-* Diode copy of M1, 3 of its 3 um fingers. The ratio of 11.3 was sized at ss_hot,
-* the corner of least gain, where it leaves 9.7 dB against the 8 dB limit.
-xmr iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+* Diode copy of M1, 3 fingers of 2.5 um, ratio 20. The narrower fingers set
+* M1's current density for 240 degrees at P1dB.
+xmr iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
 
-* filter, 4.6 kohm and 3.2 pF, 15 ns
-xrf iref vbias vss sky130_fd_pr__res_high_po w=0.35 l=4
-xcf vbias vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* Filter, 3 kohm and 3.2 pF in two MIMs under the generator's 30 um limit. It
+* also charges the coupling MIMs through the gate bias resistors, and 5 kohm
+* left a 60 ns tail on waking at ss_hot.
+xrf iref vbias vss sky130_fd_pr__res_high_po w=0.35 l=2
+xcf1 vbias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcf2 vbias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 .ends replica
