@@ -1,0 +1,9 @@
+[[spec]]
+name = "one"
+figure = "gain.hg_db"
+min = 8
+
+[[spec]]
+name = "two"
+figure = "gain.hg_db"
+min = 9

@@ -1,0 +1,4 @@
+[[spec]]
+name = "hg_gain"
+figure = "gain.hg_db"
+min = eight

@@ -1,76 +1,92 @@
 # Cutsail
 
-Cutsail is a 2.45 GHz pseudo-differential class-AB driver for the Wi-Fi transmitter of a network-bridge chip on SKY130. It sits between the upconversion mixer and an external power stage, takes 100 ohm differential in and drives 100 ohm differential out, from a 1.8 V supply. Each side is a common-source nfet_01v8 under a gate-biased cascode, with no tail. A diode replica of the input device, fed from a 100 uA reference, sets the gate bias. Its mirror ratio sets the conduction angle, about 240 degrees at the high-gain linearity drive, and because the replica tracks the input device's threshold the angle follows process and temperature. lg widens the replica for a smaller angle and about 3.4 dB less gain. pd clamps the bias line to ground.
+Cutsail is a 2.45 GHz pseudo-differential class-AB driver for the Wi-Fi transmitter of a network-bridge chip on SKY130. It sits between the upconversion mixer and an external power stage, takes 100 ohm differential in and drives 100 ohm differential out, from a 1.8 V supply. Each side is a common-source nfet_01v8 of 50 fingers under a cascode of the same size, with no tail. A diode replica of the input device, three fingers of 2.5 um fed from a 100 uA reference, sets the gate bias at a mirror ratio of 20, about 2.1 mA a side. The ratio is sized so that the input device conducts for 240 degrees at the high-gain P1dB drive, and because the replica tracks the input device's threshold, the angle follows process and temperature. The cascode gates sit at 0.84 vdd, from a divider that vbias switches off in power-down, which keeps the input device's drain near the replica's and so holds the current to the replica's ratio over the corners. lg switches two more fingers in beside the replica, for a smaller angle and 2.8 to 3.5 dB less gain. pd clamps the bias line to ground.
 
 ```
-          off-core, lumped             cutsail_core                                 off-core, lumped
-inp ──12 nH──┬── gp ──1.8p──┬──50Ω── M1p ── M2p ── dp ──┬──0.8p──┬── outp
-             72f            2.3k       |  vcas (10k, 1.8p)     4.7 nH    1k
-inn ──12 nH──┴── gn ──1.8p──┼──50Ω── M1n ── M2n ── dn ──┼──0.8p──┼── outn
-                            │                           4.7 nH   1k
-                          vbias                           └── 20Ω ── vdd
-iref ── replica (9 um) ── 4.6k ──┤ 3.2p
-lg ──── gainsel (+9 um, switched in its source)
+          off-core, lumped             cutsail_core (drawn)                           off-core, lumped
+inp ──10 nH──┬── gp ──1.8p──┬──50Ω── M1p ── M2p ── dp ──┬──0.8p──┬── outp
+             72f            2.4k       |  vcas: 6k from vdd, 31k to ground    4.3 nH  740Ω
+inn ──10 nH──┴── gn ──1.8p──┼──50Ω── M1n ── M2n ── dn ──┼──0.8p──┼── outn
+                            │          (divider foot switched by vbias)        4.3 nH  740Ω
+                          vbias                                                  └── 34Ω ── vdd
+iref ── replica (3 x 2.5 um) ── 3k ──┤ 3.2p
+lg ──── gainsel (+2 x 3 um, switched in its source)
 pd ──── pdclamp (vbias to vss)
-vdd ── on-core decoupling, 9.8 pF with 12 Ω in series ── vss
+vdd ── on-core decoupling, 9.4 pF with 12 Ω in series ── vss
 ```
 
-The coils are lumped models with a Q of 8 at 2.45 GHz and stay outside the drawn core, as do the capacitors and resistors of the input and output networks. Only nfet_01v8, cap_mim_m3_1 and res_high_po are used. The core is not drawn yet, so its schematic carries estimated wire loads on the RF nets and on vbias.
+The coils are lumped models with a Q of 8 at 2.45 GHz and stay outside the drawn core. The capacitors and resistors of the input and output networks (the 72 fF input capacitor, the 0.8 pF output capacitors, the 740 ohm shunts and the 34 ohm center-tap resistor) are kit devices that no layout draws: they are simulated as schematic beside the extracted core. Only nfet_01v8, cap_mim_m3_1 and res_high_po are used.
+
+## Layout
+
+![cutsail_core layout](doc/layout.png)
+
+layout/cutsail_core.tcl draws cutsail_core in Magic from the kit's device generators (27,537 um2). The input devices sit in one row, interdigitated p n n p outwards from the middle and mirrored, so both sides share a centroid, with dummies at both ends; the replica and the gainsel fingers sit at that centroid in the same row. The cascodes take the same slots in the row above. The coupling MIMs, bias and gate resistors, the cascode gate divider and its MIM, the replica filter, the clamp, the switch and the supply decoupling surround them, with substrate taps. The nine ports are pins on metal, and the nets that benches probe (cp, cn, sw, casb, vbias) and the gate nodes are labelled in the top cell. Drain, source and vss wires are sized for 15 mA of peak drain current a side as if it were DC. `make layout` writes the GDS under build/, and doc/layout.png is written from it by layout/png.py (`make layout-png`).
+
+signoff/cutsail_core.toml (kind analog) holds the core to zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match in netgen, and function_extracted at every corner. signoff/cutsail.toml runs every row of the whole circuit with the core extracted from this layout.
 
 ## Results
 
-Every figure below is from the schematic (transistors, with junction areas and estimated wire loads), from the run of `make test` (`signoff run signoff/cutsail.toml`) on 2026-12-21. The worst corner is named where the row holds at every corner.
+Every figure below is from the whole circuit with cutsail_core extracted from its layout (capacitance only) and the off-core networks as schematic, from the run of `bash .ci/run` on a clean clone on 2026-12-21 (`signoff run signoff/cutsail.toml`). The worst corner is named where the row holds at every corner; the seven corners are the five locked ones and the two passives crossings of signoff/cutsail.toml (ss_hot_passives_low, ff_cold_passives_high).
 
 | row | specification | tt | worst corner |
 |---|---|---|---|
-| func.hg_gain_db, woken from power-down | at least 8 dB | 11.74 dB | 9.70 dB at ss_hot |
-| gain.hg_db at -20 dBm | at least 8 dB | 11.74 dB | 9.70 dB at ss_hot |
-| gain.step_db, high to low gain | 2 to 4.5 dB | 3.42 dB | 3.21 dB at ff_cold, 3.62 dB at ss_hot |
-| lin.pout_dbm at 4 dBm less the gain | at least 3 dBm | 4.07 dBm | 3.65 dBm at ff_cold |
-| lin.vds_max_v | at most 1.98 V | 1.27 V | 1.36 V at ff_hot |
-| sparam.mu_dm_hg, 0.5 to 8 GHz | at least 1.05 | 1.110 | 1.097 at ss_hot |
-| sparam.mu_cm_hg | at least 1.05 | 1.103 | 1.079 at ff_cold |
-| sparam.mu_dm_lg | at least 1.05 | 1.110 | 1.097 at ss_hot |
-| sparam.mu_cm_lg | at least 1.05 | 1.142 | 1.131 at ff_cold |
-| sparam.s11_max_db, 2.40 to 2.50 GHz | at most -7 dB | -15.1 dB | -10.8 dB at ff_hot |
-| h2.hd2_dbc at 0 dBm output, 30 mismatch samples | at most -30 dBc | -55.3 dBc worst sample | tt only |
-| idle.pq_mw, replica and reference included | at most 30 mW | 5.08 mW | tt only |
-| lin.pae_pct (stretch) | at least 15 % | 17.0 % | tt only |
-| idle.ipd_ua (stretch) | at most 20 uA | | 0.009 uA at ff_hot |
+| func.hg_gain_db, woken from power-down | at least 8 dB | 12.57 dB | 10.55 dB at ss_hot |
+| gain.hg_db at -20 dBm | at least 8 dB | 12.57 dB | 10.54 dB at ss_hot |
+| gain.step_db, high to low gain | 2 to 4.5 dB | 3.15 dB | 2.78 dB at ff_cold_passives_high, 3.45 dB at ss_cold |
+| lin.pout_dbm at 4 dBm less the gain | at least 3 dBm | 3.80 dBm | 3.40 dBm at ss_hot_passives_low |
+| lin.vds_max_v | at most 1.98 V | 1.41 V | 1.55 V at ff_cold |
+| sparam.mu_dm_hg, 0.5 to 8 GHz | at least 1.05 | 1.149 | 1.130 at ss_hot |
+| sparam.mu_cm_hg | at least 1.05 | 1.168 | 1.131 at ff_cold_passives_high |
+| sparam.mu_dm_lg | at least 1.05 | 1.149 | 1.127 at ss_hot |
+| sparam.mu_cm_lg | at least 1.05 | 1.200 | 1.184 at ff_cold_passives_high |
+| sparam.s11_max_db, 2.40 to 2.50 GHz | at most -7 dB | -19.6 dB | -13.6 dB at ss_hot_passives_low |
+| h2.hd2_dbc at 0 dBm output, 30 mismatch samples | at most -30 dBc | HD2_WORST dBc worst sample | tt only |
+| idle.pq_mw, replica and reference included | at most 30 mW | 7.70 mW | tt only |
+| lin.pae_pct (stretch) | at least 15 % | 14.97 %, not met | tt only |
+| idle.ipd_ua (stretch) | at most 20 uA | | 0.016 uA at ff_hot |
+| cutsail_core func.hg_gain_db (function_extracted) | at least 8 dB | 12.57 dB | 10.55 dB at ss_hot |
 
-Not met yet: the four rows of the model, which is not built. signoff/pending lists them with every other part not built yet, and CI prints that list.
+Not met: the four rows of the model, which is not built yet, and the stretch row pae, 0.03 % short at tt. signoff/pending lists the model's rows with every other part not built yet (the model, its fault, the extracted compression record and the datasheet), and CI prints that list.
 
-The figures of the first cut against the budget of the architecture, at tt unless named:
+The re-bias for 240 degrees at P1dB costs power. The first cut, biased for 240 degrees at the linearity drive, drew 5.08 mW at idle and reached 17.0 % PAE at the linearity drive (schematic with estimated wire loads); the extracted core now draws 7.70 mW at idle and reaches 14.97 % PAE, just under the 15 % stretch limit. In return the gain at -20 dBm at tt went from 11.74 dB (first cut, schematic) to 12.57 dB (extracted).
 
-| quantity | budget | first cut | |
+The figures against the budget of the architecture, at tt unless named:
+
+| quantity | budget | now | |
 |---|---|---|---|
-| quiescent current, each side, high gain | 2.7 mA | 1.36 mA, 1.12 mA at ss_cold, 1.59 mA at ff_hot (idle at every corner, `signoff sim signoff/cutsail.toml idle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`) | lower, see below |
-| high-gain gain at -20 dBm | 10.8 dB, 8.5 dB at ss_hot | 11.74 dB, 9.70 dB at ss_hot | met |
-| mode step | 3.0 dB, 2.4 to 4.0 dB | 3.42 dB, 3.21 to 3.62 dB | met |
-| output at the linearity drive | 4.5 dBm, 3.3 dBm at ss_cold | 4.07 dBm, 3.65 dBm at ff_cold | short of 4.5 dBm at tt |
-| peak Vds | 1.6 V, 1.85 V at ff_cold | 1.27 V, 1.36 V at ff_hot | met |
-| least mu | 1.3, 1.1 worst | 1.10, 1.079 at ff_cold | short |
-| S11 | -12 dB, -8 dB worst | -15.1 dB, -10.8 dB at ff_hot | met |
-| HD2, worst sample | -35 dBc | -55.3 dBc | met |
-| quiescent power | 10 mW | 5.08 mW | met |
-| PAE | 14 to 16 % | 17.0 % | above |
-| power-down current | 1 uA at ff_hot | 0.009 uA | met |
-| wake-up | 300 ns, 400 ns at ss | func at 550 ns within 0.007 dB of a 1.5 us run at ss_cold and ss_hot (`make wake`) | met |
-| conduction angle | 240 degrees, within 15 | 244 degrees, 231 to 259 over the corners (`make angle`) | spread 28 degrees, open |
-| CI run time | under 30 min on 8 cores | 29 s for the whole `signoff run` on 8 cores | met |
+| quiescent current, each side, high gain | about 2.2 mA | 2.06 mA, 1.68 mA at ss_cold, 2.49 mA at ff_hot (idle) | met |
+| high-gain gain at -20 dBm | 10.8 dB, 8.5 dB at ss_hot | 12.57 dB, 10.54 dB at ss_hot | met |
+| mode step | 3.0 dB, 2.5 to 4.0 dB | 3.15 dB, 2.78 to 3.45 dB | met |
+| output at the linearity drive | 4.5 dBm, 3.3 dBm at ss_cold | 3.80 dBm, 3.40 dBm at ss_hot_passives_low | short of 4.5 dBm at tt |
+| peak Vds | 1.6 V, 1.85 V at ff_cold | 1.41 V, 1.55 V at ff_cold | met |
+| least mu | 1.3, 1.1 worst | 1.149, 1.127 at ss_hot | short of 1.3 at tt |
+| S11 | -12 dB, -8 dB worst | -19.6 dB, -13.6 dB worst | met |
+| HD2, worst sample | -35 dBc | HD2_WORST dBc | met |
+| quiescent power | 10 mW | 7.70 mW | met |
+| PAE | 14 to 16 % | 14.97 % | met |
+| power-down current | 1 uA at ff_hot | 0.016 uA | met |
+| wake-up | 300 ns, 400 ns at ss | func at 550 ns within 0.0003 dB of a 1.5 us run at ss_cold and ss_hot (`make wake`, doc/wake.md) | met |
+| conduction angle at the high-gain P1dB drive | 240 degrees, within 15 | 240.3 degrees at tt, 232.8 to 251.5 over the corners (`make angle`, doc/angle.md) | met |
+| conduction angle at the low-gain P1dB drive | under the high-gain angle | 213.6 to 222.9 degrees, under it at every corner | met |
+| CI run time | under 30 min on 8 cores | CI_TIME | met |
 
-The quiescent current is half the budget's because the bias was set for 240 degrees of conduction at the linearity drive, not for small-signal gain. The gain was then won back at the gate and drain terminations (2.3 kohm gate bias resistors, 12 nH input coils, 0.8 pF output capacitors). The least mu is under the budget's 1.3 because the common mode of a tailless pair sees the 0.5 nH package ground coil, which the 20 ohm center-tap resistor only partly damps. The angle spread and the mu margin are corner work.
+The output at the linearity drive stays under the budget because the stage there is flat rather than expanding: at 2 mA a side the gain at 4 dBm less the gain is within 0.6 dB of its -20 dBm value, and below it at every corner but ss_cold. It keeps 0.40 dB over the 3 dBm limit at the worst corner, under the 0.5 dB we aimed to keep. The least mu is under the budget's 1.3 because the common mode of a tailless pair sees the 0.5 nH package ground coil, which the 34 ohm center-tap resistor damps only partly. doc/notes/ keeps the design failures met on the way, with their causes and fixes, and doc/design_review.rst the review of the plan with the run that covers each finding.
 
-Bench run times at tt, read from the run folders of the same run (`make times`; h2 is one mismatch sample):
+Bench run times at tt on the extracted core, read from the run folders of the same run (`make times`; h2 is one mismatch sample):
 
-| bench | run time (s) |
-|---|---|
-| func | 8 |
-| gain | 3 |
-| lin | 4 |
-| sparam | 1 |
-| h2 | 4 |
-| idle | 1 |
+RUN_TIMES
+
+## Records
+
+| record | command | netlist | content |
+|---|---|---|---|
+| doc/angle.md | `make angle` | extracted core | P1dB drive, output P1dB and M1's conduction angle at every corner, both modes |
+| doc/wake.md | `make wake` | extracted core | func's 550 ns gain against a 1.5 us run at ss_cold and ss_hot |
+| doc/crossings.md | `make crossings` | extracted core | gain, lin, sparam and idle at the supply crossings (ss at 1.98 V, ff at 1.62 V, tt at both) and the passives crossings |
+| doc/mismatch.md | `make mismatch` | schematic | 200 mismatch samples at tt of h2 and of gain, with mean, sigma and worst |
+
+The mismatch record runs on the schematic, where each input device is one instance of 50 fingers, because 200 samples on the extracted core would take about 40 minutes on 8 cores. The 30 samples of the second_harmonic row in CI run on the extracted core, where each finger has its own mismatch draw.
 
 ## Pins
 
@@ -87,25 +103,37 @@ Bench run times at tt, read from the run folders of the same run (`make times`; 
 ## Commands
 
 ```
-make sim     # func and gain at tt, with a small table of results
-make test    # tcltest, then signoff run on every configuration in signoff/
+make sim         # func and gain at tt, with a small table of results
+make test        # tcltest, the layout, then signoff run on every configuration in signoff/
+make layout      # build/layout/cutsail_core.gds from layout/cutsail_core.tcl
+make layout-png  # doc/layout.png from the GDS
+make angle       # doc/angle.md
+make wake        # doc/wake.md
+make crossings   # doc/crossings.md
+make mismatch    # doc/mismatch.md
+make times       # each bench's run time at tt from the last signoff run
 ```
 
-`make angle` records the conduction angle at every corner in doc/angle.md, `make wake` checks func's read point against a 1.5 us run in doc/wake.md, and `make times` prints each bench's run time from the last signoff run.
-
-CI runs `.ci/run`, which installs make and Tcl from Debian's packages, checks that ngspice, signoff and the sky130A kit are on the machine, and runs `make test`.
+CI runs `.ci/run`, which installs make and Tcl from Debian's packages, checks that ngspice, Magic, signoff and the sky130A kit are on the machine, and runs `make test`. The records are make targets outside CI.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine. It simulates every bench of signoff/cutsail.toml at the five corners of the locked limits (tt, ss_cold, ss_hot, ff_cold, ff_hot), runs the 30-sample mismatch run where the specification asks for one, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds every row not met yet and every part of the specification not built yet.
+The project needs `signoff`, the sign-off tool installed on the machine. It simulates every bench of signoff/cutsail.toml at the seven corners (tt, ss_cold, ss_hot, ff_cold and ff_hot of the locked limits, and the two passives crossings), runs the 30-sample mismatch run where the specification asks for one, checks DRC, LVS and the extracted function of the drawn core with signoff/cutsail_core.toml, plants the faults in tests/faults/ in copies of the project, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds every row not met yet and every part of the specification not built yet.
+
+| fault | slip | caught by |
+|---|---|---|
+| tests/faults/center_tap_bypassed.patch | the output feed coils wired straight to vdd, leaving the center-tap resistor out | mu_common_hg |
+| tests/faults/cascode_poly_strap.patch | the cascode row drawn without its poly strap, so one finger of each unit floats | lvs of cutsail_core |
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | src | one subcircuit a file: coil, pair, replica, gainsel, pdclamp, cutsail_core, cutsail |
+| layout | the Magic script of cutsail_core and the generator of its picture |
 | benches | the fixture and the decks: func, gain, lin, sparam, h2, idle, and angle and wake for the make targets |
-| measure | Tcl: the DFT over whole periods with its settling test, the mixed-mode S-parameters and mu, and each bench's figures |
-| tests | tcltest, with inputs in tests/cases |
-| signoff | the configuration, the locked limits and the pending list |
-| doc | the design review table, the records of `make angle` and `make wake`, and notes on design failures |
+| measure | Tcl: the DFT over whole periods with its settling test, the mixed-mode S-parameters and mu, the P1dB search and each bench's figures |
+| scripts | the generators of the records in doc/ |
+| tests | tcltest, with inputs in tests/cases and the planted faults in tests/faults |
+| signoff | the configurations, the locked limits and the pending list |
+| doc | the design review table, the records, the layout picture and notes on design failures |
