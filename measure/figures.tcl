@@ -266,15 +266,7 @@ proc figures::fingers {cells_path raw_path} {
         error "netlist $cells_path: no finger of M1 (gate xpair_bp, between cp and vss)"
     }
 
-    set channel [open $raw_path w]
-    puts $channel "Title: fingers\nDate: none\nPlotname: fingers\nFlags: real"
-    puts $channel "No. Variables: 1\nNo. Points: [llength $codes]\nVariables:\n\t0\tfinger\tvoltage\nValues:"
-    set index 0
-    foreach code $codes {
-        puts $channel " $index\t$code"
-        incr index
-    }
-    close $channel
+    write_raw $raw_path fingers finger [lmap code $codes {list $code}]
     return [list [format "# M1 (p side): %s" \
             [expr {$schematic ? "the schematic device" : "[llength $codes] fingers"}]]]
 }
@@ -346,26 +338,36 @@ proc figures::next_drive {runs} {
     return [expr {[lindex $below 0] + 2.0}]
 }
 
-# ngspice loads the drive as an ASCII rawfile, the one format its control
-# language reads. A search adds the flag done beside the EMF.
-proc figures::write_drive {raw_path pin_dbm {done {}}} {
-    set emf [expr {sqrt(200.0 * 1e-3 * 10.0 ** ($pin_dbm / 10.0))}]
-    set names [list emf]
-    set values [list [format %.12e $emf]]
-    if {$done ne ""} {
-        lappend names done
-        lappend values $done
-    }
+# ngspice's control language reads numbers from an ASCII rawfile only. Each
+# row holds one point, a value for each name.
+proc figures::write_raw {raw_path title names rows} {
     set channel [open $raw_path w]
-    puts $channel "Title: drive\nDate: none\nPlotname: drive\nFlags: real"
-    puts $channel "No. Variables: [llength $names]\nNo. Points: 1\nVariables:"
+    puts $channel "Title: $title\nDate: none\nPlotname: $title\nFlags: real"
+    puts $channel "No. Variables: [llength $names]\nNo. Points: [llength $rows]\nVariables:"
     set index 0
     foreach name $names {
         puts $channel "\t$index\t$name\tvoltage"
         incr index
     }
-    puts $channel "Values:\n 0\t[join $values \n\t]"
+    puts $channel "Values:"
+    set index 0
+    foreach row $rows {
+        puts $channel " $index\t[join $row \n\t]"
+        incr index
+    }
     close $channel
+}
+
+# A search adds the flag done beside the EMF.
+proc figures::write_drive {raw_path pin_dbm {done {}}} {
+    set emf [expr {sqrt(200.0 * 1e-3 * 10.0 ** ($pin_dbm / 10.0))}]
+    set names [list emf]
+    set row [list [format %.12e $emf]]
+    if {$done ne ""} {
+        lappend names done
+        lappend row $done
+    }
+    write_raw $raw_path drive $names [list $row]
     return $emf
 }
 
