@@ -41,7 +41,7 @@ Every figure below is from the whole circuit with cutsail_core extracted from it
 | sparam.mu_dm_lg | at least 1.05 | 1.149 | 1.127 at ss_hot |
 | sparam.mu_cm_lg | at least 1.05 | 1.200 | 1.184 at ff_cold_passives_high |
 | sparam.s11_max_db, 2.40 to 2.50 GHz | at most -7 dB | -19.6 dB | -13.6 dB at ss_hot_passives_low |
-| h2.hd2_dbc at 0 dBm output, 30 mismatch samples | at most -30 dBc | HD2_WORST dBc worst sample | tt only |
+| h2.hd2_dbc at 0 dBm output, 30 mismatch samples | at most -30 dBc | -52.97 dBc worst sample (sample 20) | tt only |
 | idle.pq_mw, replica and reference included | at most 30 mW | 7.70 mW | tt only |
 | lin.pae_pct (stretch) | at least 15 % | 14.97 %, not met | tt only |
 | idle.ipd_ua (stretch) | at most 20 uA | | 0.016 uA at ff_hot |
@@ -62,20 +62,29 @@ The figures against the budget of the architecture, at tt unless named:
 | peak Vds | 1.6 V, 1.85 V at ff_cold | 1.41 V, 1.55 V at ff_cold | met |
 | least mu | 1.3, 1.1 worst | 1.149, 1.127 at ss_hot | short of 1.3 at tt |
 | S11 | -12 dB, -8 dB worst | -19.6 dB, -13.6 dB worst | met |
-| HD2, worst sample | -35 dBc | HD2_WORST dBc | met |
+| HD2, worst sample | -35 dBc | -52.97 dBc | met |
 | quiescent power | 10 mW | 7.70 mW | met |
 | PAE | 14 to 16 % | 14.97 % | met |
 | power-down current | 1 uA at ff_hot | 0.016 uA | met |
 | wake-up | 300 ns, 400 ns at ss | func at 550 ns within 0.0003 dB of a 1.5 us run at ss_cold and ss_hot (`make wake`, doc/wake.md) | met |
 | conduction angle at the high-gain P1dB drive | 240 degrees, within 15 | 240.3 degrees at tt, 232.8 to 251.5 over the corners (`make angle`, doc/angle.md) | met |
 | conduction angle at the low-gain P1dB drive | under the high-gain angle | 213.6 to 222.9 degrees, under it at every corner | met |
-| CI run time | under 30 min on 8 cores | CI_TIME | met |
+| CI run time | under 30 min on 8 cores, under 120 min on 2 | 9.8 min for the whole `bash .ci/run` on 8 cores; about 65 CPU minutes of simulation, so about 40 min on 2 cores (estimate) | met |
 
 The output at the linearity drive stays under the budget because the stage there is flat rather than expanding: at 2 mA a side the gain at 4 dBm less the gain is within 0.6 dB of its -20 dBm value, and below it at every corner but ss_cold. It keeps 0.40 dB over the 3 dBm limit at the worst corner, under the 0.5 dB we aimed to keep. The least mu is under the budget's 1.3 because the common mode of a tailless pair sees the 0.5 nH package ground coil, which the 34 ohm center-tap resistor damps only partly. doc/notes/ keeps the design failures met on the way, with their causes and fixes, and doc/design_review.rst the review of the plan with the run that covers each finding.
 
 Bench run times at tt on the extracted core, read from the run folders of the same run (`make times`; h2 is one mismatch sample):
 
-RUN_TIMES
+| bench | run time (s) |
+|---|---|
+| func | 131 |
+| gain | 42 |
+| lin | 39 |
+| sparam | 2 |
+| h2 | 56 |
+| idle | 13 |
+
+On the first extracted core func took 123 s and lin 37 s, against 7 s and 3 s on the schematic: Magic extracts each finger as its own device, 244 devices against the schematic's 35. The whole `bash .ci/run` took 589 s on 8 cores, of which the signoff run of signoff/cutsail.toml took 422 s for its rows. The simulations of both configurations add up to about 3,900 s of run time, so a 2-core machine would take about 40 minutes; that figure is an estimate from the run folders, not a run on 2 cores.
 
 ## Records
 
