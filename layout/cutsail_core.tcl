@@ -195,11 +195,13 @@ set bus_dn [list [expr {$y_m2 + 6.0}] [expr {$y_m2 + 9.0}]]
 set bar_vss [list [expr {$y_m2 + 10.5}] [expr {$y_m2 + 11.5}]]
 set bus_vss {-8.0 -3.0}
 
-# Wire widths: a line carrying a whole side's peak drain current (15 mA, and
-# both sides on vss) is sized as if that peak were DC, at the kit's average
-# limits of 2.8 mA/um for metal1 and metal2 and 6.8 mA/um for metal3 and
-# metal4. A drain bus needs 2.2 um of metal4 (3 um drawn), the vss bus
-# 4.4 um of metal3 (5 um drawn). Each finger has its own strap of under 1 mA.
+# Wire widths: a line carrying a whole side's peak drain current at P1dB
+# (up to 20 mA, in low gain at the fast cold corners) is sized as if that
+# peak were DC, at the kit's average limits of 2.8 mA/um for metal1 and
+# metal2 and 6.8 mA/um for metal3 and metal4. A drain bus needs 2.9 um of
+# metal4 (3 um drawn). The two sides peak half a period apart, so the vss
+# bus carries about one side's peak, 2.9 um of metal3 (5 um drawn). Each
+# finger has its own strap of under 1 mA.
 
 # M1 row: input pair, replica and gainsel width, dummies. The replica has
 # 2.5 um fingers in a row of 3 um ones. Contact stacks, gate pads and the poly

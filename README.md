@@ -21,7 +21,7 @@ The coils are lumped models with a Q of 8 at 2.45 GHz and stay outside the drawn
 
 ![cutsail_core layout](doc/layout.png)
 
-layout/cutsail_core.tcl draws cutsail_core in Magic from the kit's device generators (27,537 um2). The input devices sit in one row, interdigitated p n n p outwards from the middle and mirrored, so both sides share a centroid, with dummies at both ends; the replica and the gainsel fingers sit at that centroid in the same row. The cascodes take the same slots in the row above. The coupling MIMs, bias and gate resistors, the cascode gate divider and its MIM, the replica filter, the clamp, the switch and the supply decoupling surround them, with substrate taps. The nine ports are pins on metal, and the nets that benches probe (cp, cn, sw, casb, vbias) and the gate nodes are labelled in the top cell. Drain, source and vss wires are sized for 15 mA of peak drain current a side as if it were DC. `make layout` writes the GDS under build/, and doc/layout.png is written from it by layout/png.py (`make layout-png`).
+layout/cutsail_core.tcl draws cutsail_core in Magic from the kit's device generators (27,537 um2). The input devices sit in one row, interdigitated p n n p outwards from the middle and mirrored, so both sides share a centroid, with dummies at both ends; the replica and the gainsel fingers sit at that centroid in the same row. The cascodes take the same slots in the row above. The coupling MIMs, bias and gate resistors, the cascode gate divider and its MIM, the replica filter, the clamp, the switch and the supply decoupling surround them, with substrate taps. The nine ports are pins on metal, and the nets that benches probe (cp, cn, sw, casb, vbias) and the gate nodes are labelled in the top cell. Drain, source and vss wires are sized for 20 mA of peak drain current a side as if it were DC, the largest peak at P1dB in doc/angle.md. `make layout` writes the GDS under build/, and doc/layout.png is written from it by layout/png.py (`make layout-png`).
 
 signoff/cutsail_core.toml (kind analog) holds the core to zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match in netgen, and function_extracted at every corner. signoff/cutsail.toml runs every row of the whole circuit with the core extracted from this layout.
 
