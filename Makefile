@@ -12,7 +12,7 @@ ALL_CORNERS := $(CORNERS),ss_hot_passives_low,ff_cold_passives_high
 all: sim
 
 # main job: wake-up and gain at tt
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) func gain --corner tt --out build/sim
 	@cat build/sim/spec/table.md
 
@@ -31,14 +31,14 @@ signoff:
 test: unit layout signoff
 
 # conduction angle at the P1dB drive, both modes, every corner, extracted core
-angle:
+angle: layout
 	$(SIGNOFF) sim $(CONFIG) angle --corner $(ALL_CORNERS) -j $(JOBS) --out build/angle
 	tclsh scripts/angle_record.tcl build/angle $(ALL_CORNERS) > build/angle.md
 	mv build/angle.md doc/angle.md
 	@cat doc/angle.md
 
 # func's 550 ns read against a 1.5 us run, at the slow corners
-wake:
+wake: layout
 	$(SIGNOFF) sim $(CONFIG) func wake --corner ss_cold,ss_hot --out build/wake
 	tclsh scripts/wake_record.tcl build/wake ss_cold,ss_hot > doc/wake.md
 	@cat doc/wake.md
@@ -56,7 +56,7 @@ times:
 CROSSINGS := ss_cold@1.98 ss_hot@1.98 ff_cold@1.62 ff_hot@1.62 tt@1.62 tt@1.98 \
 	ss_hot_passives_low ff_cold_passives_high
 
-crossings:
+crossings: layout
 	@rm -rf build/crossings; \
 	for crossing in $(CROSSINGS); do \
 		options="--corner $${crossing%@*}"; \
