@@ -7,7 +7,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 JOBS ?= $(shell nproc)
 ALL_CORNERS := $(CORNERS),ss_hot_passives_low,ff_cold_passives_high
 
-.PHONY: all sim test unit signoff angle wake times crossings mismatch layout layout-png clean
+.PHONY: all sim test unit signoff model angle wake times crossings mismatch amam twotone compression datasheet layout layout-png clean
 
 all: sim
 
@@ -28,7 +28,16 @@ signoff:
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-test: unit layout signoff
+test: model unit layout signoff
+
+# the envelope model, compiled for ngspice's OSDI
+MODEL_OSDI := build/model/cutsail.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/cutsail.va
+	mkdir -p build/model
+	openvaf model/cutsail.va -o $@
 
 # conduction angle at the P1dB drive, both modes, every corner, extracted core
 angle: layout
@@ -81,6 +90,59 @@ mismatch:
 	status=$$?; \
 	if [ -s build/mismatch.md ]; then mv build/mismatch.md doc/mismatch.md; cat doc/mismatch.md; fi; \
 	exit $$status
+
+# Model records. Each fits the model at its corners with the model bench
+# (whole circuit, extracted core), then runs the model alone. As for the
+# crossings, the record decides the status.
+amam: model layout
+	@rm -rf build/amam; \
+	command="$(SIGNOFF) sim $(CONFIG) model --corner $(ALL_CORNERS) -j $(JOBS) --out build/amam"; \
+	echo "$$command"; $$command; \
+	tclsh scripts/amam_record.tcl build/amam $(ALL_CORNERS) doc/angle.md > build/amam.md; \
+	status=$$?; \
+	if [ -s build/amam.md ]; then mv build/amam.md doc/amam.md; cat doc/amam.md; fi; \
+	exit $$status
+
+twotone: model layout
+	@rm -rf build/twotone; \
+	command="$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/twotone"; \
+	echo "$$command"; $$command; \
+	tclsh scripts/twotone_record.tcl build/twotone > build/twotone.md; \
+	status=$$?; \
+	if [ -s build/twotone.md ]; then mv build/twotone.md doc/twotone.md; cat doc/twotone.md; fi; \
+	exit $$status
+
+# the whole circuit at every drive from -30 to 4 dBm, 1 dB apart, beside
+# the model fitted at tt
+COMPRESSION_DRIVES := $(shell seq -s, -30 1 4)
+
+compression: model layout
+	@rm -rf build/compression; \
+	command="$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/compression/model"; \
+	echo "$$command"; $$command; \
+	command="$(SIGNOFF) sim $(CONFIG) compression --corner tt --at pin_dbm=$(COMPRESSION_DRIVES) -j $(JOBS) --out build/compression/sweep"; \
+	echo "$$command"; $$command; \
+	tclsh scripts/compression_record.tcl build/compression $(COMPRESSION_DRIVES) > build/compression.md; \
+	status=$$?; \
+	if [ -s build/compression.md ]; then mv build/compression.md doc/compression.md; cat doc/compression.md; fi; \
+	exit $$status
+
+# Datasheet from the figures of the last whole signoff run, the records in
+# doc/ and an S-parameter run at tt. signoff sim exits 1 on a missed row as
+# well as on a failed run, so its status is ignored and the generator, which
+# fails on any missing table, decides. doc/datasheet.md is only replaced
+# once every plot is drawn.
+VALUES ?= build/signoff/cutsail/spec/values.csv
+RUN ?= signoff run of the tree at its last CI pass
+
+datasheet: layout
+	rm -rf build/datasheet
+	-$(SIGNOFF) sim $(CONFIG) sparam --corner tt --out build/datasheet/sparam
+	tclsh scripts/datasheet.tcl --values $(VALUES) --run "$(RUN)" --records doc \
+		--sparam build/datasheet/sparam --doc doc --work build/datasheet \
+		--markdown build/datasheet/datasheet.md
+	gnuplot build/datasheet/datasheet.gp
+	mv build/datasheet/datasheet.md doc/datasheet.md
 
 # cutsail_core's GDS from the Magic script, and the picture of it in doc/
 LAYOUT_GDS := build/layout/cutsail_core.gds

@@ -24,9 +24,9 @@ says schematic.
      - high
      - Write the model in u = v^2 + (ddt(v)/w0)^2, with gain and phase smooth
        in u, no square root and no division.
-     - Comes with the model, which is not built yet (listed in
-       signoff/pending): a model deck at zero drive must find its operating
-       point and print zero output.
+     - tests/model.test (zero-1.1) runs the compiled model at zero drive in
+       ngspice: the operating point solves and both outputs read exactly 0 V.
+       Every run of the model bench starts from that operating point.
    * - R2
      - S-parameter ports terminated twice: with 50 ohm resistors beside the
        ports, 150 ohm per side (true Sdd11 -6.0 dB) reads -16.9 dB, and an
@@ -44,9 +44,12 @@ says schematic.
      - medium
      - Fit gain and step at -30 dBm and compression between the checked
        drives; print errors as magnitudes.
-     - Comes with the model (signoff/pending): the model bench lists its fit
-       drives, and a planted change of the expansion term must move
-       model.hg_small_err_db.
+     - The model bench fits at -30 dBm, at two drives between -20 dBm and the
+       linearity drive and at four past the linearity drive, never within
+       0.5 dB of a checked drive, and prints them. tests/model.test (r3-1.1)
+       plants a copy of the model without its expansion term: with
+       ln G = 1.45 + 10 u the output at -20 dBm falls by 0.174 dB, so the
+       -20 dBm rows read the expansion.
    * - R4
      - The power-down current counts the reference: about 115 uA at ff_hot
        with only vdd measured, against the 20 uA stretch limit.

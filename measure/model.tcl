@@ -1,0 +1,574 @@
+# Envelope model of Cutsail, fitted to the whole circuit at one corner
+
+source [file join [file dirname [info script]] curve.tcl]
+
+namespace eval model {
+    # Drives in dBm. The gain and mode step come from -30 dBm. Expansion is
+    # fitted at two drives between -20 dBm and the linearity drive, and
+    # compression past the linearity drive, where low gain compresses later.
+    # Neither checked drive is ever a fit drive.
+    variable small_dbm -30.0
+    variable checked_dbm -20.0
+    variable between {0.35 0.7}
+    variable past {hg {2.5 5 7.5 10} lg {3.5 7 10.5 14}}
+    variable least_gap_db 0.5
+
+    # The -30 dBm point weighs more than the others together, so that the
+    # small-signal gain is held. The knee c is searched on a grid of 20 a
+    # decade.
+    variable small_weight 10.0
+    variable knee_decades {-1 7}
+    variable knee_steps 20
+
+    variable modes {hg lg}
+    variable columns {v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn) v(lg)}
+}
+
+# Drives of one mode: name, dBm and use, with the linearity drive known
+proc model::drives {mode lin_dbm} {
+    variable small_dbm
+    variable checked_dbm
+    variable between
+    variable past
+    variable least_gap_db
+    if {![dict exists $past $mode]} {
+        error "no mode $mode"
+    }
+    set span [expr {$lin_dbm - $checked_dbm}]
+    if {$span < 3 * $least_gap_db} {
+        error [format "linearity drive %.3f dBm is too close to %.1f dBm to fit between them" $lin_dbm $checked_dbm]
+    }
+
+    set drives [list [list small $small_dbm fit]]
+    set index 0
+    foreach fraction $between {
+        incr index
+        lappend drives [list between$index [expr {$checked_dbm + $fraction * $span}] fit]
+    }
+    set index 0
+    foreach offset [dict get $past $mode] {
+        incr index
+        lappend drives [list past$index [expr {$lin_dbm + $offset}] fit]
+    }
+    lappend drives [list checked $checked_dbm check] [list lin $lin_dbm check]
+
+    # a fit drive may never sit on a checked one
+    foreach drive $drives {
+        lassign $drive name dbm use
+        if {$use ne "fit"} {
+            continue
+        }
+        foreach checked [list $checked_dbm $lin_dbm] {
+            if {abs($dbm - $checked) < $least_gap_db} {
+                error [format "fit drive %s at %.3f dBm is within %.1f dB of the checked drive %.3f dBm" \
+                        $name $dbm $least_gap_db $checked]
+            }
+        }
+    }
+    return $drives
+}
+
+# Weighted least squares
+# rows holds each point's basis values, and the result is one coefficient a
+# column. Each column is scaled to its largest magnitude first, so that the
+# normal equations stay well conditioned.
+proc model::lsq {rows ys weights} {
+    set count [llength $rows]
+    if {$count != [llength $ys] || $count != [llength $weights]} {
+        error "lsq: row, y and weight lists differ in length"
+    }
+    set size [llength [lindex $rows 0]]
+    if {$count < $size} {
+        error "lsq: $count points cannot fix $size coefficients"
+    }
+    for {set j 0} {$j < $size} {incr j} {
+        set scale($j) 0.0
+        foreach row $rows {
+            if {[llength $row] != $size} {
+                error "lsq: rows of unequal length"
+            }
+            set scale($j) [expr {max($scale($j), abs([lindex $row $j]))}]
+        }
+        if {!($scale($j) > 0)} {
+            error "lsq: column $j is zero at every point"
+        }
+    }
+
+    for {set i 0} {$i < $size} {incr i} {
+        for {set j 0} {$j <= $size} {incr j} {
+            set a($i,$j) 0.0
+        }
+    }
+    foreach row $rows y $ys w $weights {
+        for {set i 0} {$i < $size} {incr i} {
+            set ti [expr {[lindex $row $i] / $scale($i)}]
+            for {set j 0} {$j < $size} {incr j} {
+                set a($i,$j) [expr {$a($i,$j) + $w * $ti * [lindex $row $j] / $scale($j)}]
+            }
+            set a($i,$size) [expr {$a($i,$size) + $w * $ti * $y}]
+        }
+    }
+
+    # Gauss-Jordan with partial pivoting
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs($a($row,$column)) > abs($a($pivot,$column))} {
+                set pivot $row
+            }
+        }
+        if {abs($a($pivot,$column)) < 1e-12 * $count} {
+            error "lsq: the points do not fix the $size coefficients"
+        }
+        for {set j 0} {$j <= $size} {incr j} {
+            set swap $a($column,$j)
+            set a($column,$j) $a($pivot,$j)
+            set a($pivot,$j) $swap
+        }
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} {
+                continue
+            }
+            set factor [expr {$a($row,$column) / $a($column,$column)}]
+            for {set j $column} {$j <= $size} {incr j} {
+                set a($row,$j) [expr {$a($row,$j) - $factor * $a($column,$j)}]
+            }
+        }
+    }
+
+    set coefficients {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend coefficients [expr {$a($i,$size) / $a($i,$i) / $scale($i)}]
+    }
+    return $coefficients
+}
+
+proc model::basis {u c} {
+    return [list 1.0 $u [expr {$u * $u}] [expr {log(1.0 + $c * $u ** 3)}]]
+}
+
+proc model::residual {rows ys weights coefficients} {
+    set sum 0.0
+    foreach row $rows y $ys w $weights {
+        set fitted 0.0
+        foreach x $row k $coefficients {
+            set fitted [expr {$fitted + $x * $k}]
+        }
+        set sum [expr {$sum + $w * ($fitted - $y) ** 2}]
+    }
+    return $sum
+}
+
+# One mode's parameters from its fit points (dicts from curve::point)
+# ln G from the power gain in dB, phi from the output's lead in degrees,
+# unwrapped along the drives. The knee c is the one of the grid that fits
+# ln G best, and the phase takes the same knee.
+proc model::fit_mode {points} {
+    variable small_weight
+    variable knee_decades
+    variable knee_steps
+    set points [lsort -real -index 1 [lmap point $points {list $point [dict get $point u]}]]
+    set us {}
+    set logs {}
+    set phases {}
+    set weights {}
+    set previous {}
+    foreach entry $points {
+        set point [lindex $entry 0]
+        lappend us [dict get $point u]
+        lappend logs [expr {[dict get $point gain_db] * log(10.0) / 20.0}]
+        set phase [expr {[dict get $point phase_deg] * acos(-1.0) / 180.0}]
+        if {$previous ne ""} {
+            set phase [expr {$previous + [curve::wrap [expr {$phase - $previous}]]}]
+        }
+        set previous $phase
+        lappend phases $phase
+        lappend weights [expr {[llength $weights] == 0 ? $small_weight : 1.0}]
+    }
+
+    set best {}
+    lassign $knee_decades low high
+    for {set step 0} {$step <= ($high - $low) * $knee_steps} {incr step} {
+        set c [expr {10.0 ** ($low + double($step) / $knee_steps)}]
+        set rows [lmap u $us {basis $u $c}]
+        if {[catch {lsq $rows $logs $weights} k]} {
+            continue
+        }
+        set error [residual $rows $logs $weights $k]
+        if {$best eq "" || $error < [lindex $best 0]} {
+            set best [list $error $c $k $rows]
+        }
+    }
+    if {$best eq ""} {
+        error "fit: no knee on the grid fits the gain"
+    }
+    lassign $best - c k rows
+    lassign $k a0 a1 a2 minus_a3
+    set b [lsq $rows $phases $weights]
+    return [dict create a [list $a0 $a1 $a2 [expr {-$minus_a3}]] b $b c $c]
+}
+
+# The model's gain and phase at u, in dB and degrees
+proc model::predict {parameters u} {
+    lassign [dict get $parameters a] a0 a1 a2 a3
+    lassign [dict get $parameters b] b0 b1 b2 b3
+    set knee [expr {log(1.0 + [dict get $parameters c] * $u ** 3)}]
+    set gain_db [expr {20.0 / log(10.0) * ($a0 + $a1 * $u + $a2 * $u * $u - $a3 * $knee)}]
+    set phase_deg [expr {180.0 / acos(-1.0) * ($b0 + $b1 * $u + $b2 * $u * $u + $b3 * $knee)}]
+    return [list $gain_db $phase_deg]
+}
+
+# .model card for the compiled module
+proc model::card {name fits vdd} {
+    set lines [list ".model $name cutsail" "+ vdd=$vdd"]
+    foreach mode [dict keys $fits] {
+        set parameters [dict get $fits $mode]
+        foreach letter {a b} {
+            set words {}
+            set index 0
+            foreach k [dict get $parameters $letter] {
+                lappend words [format "%s_%s%d=%.10e" $mode $letter $index $k]
+                incr index
+            }
+            lappend lines "+ [join $words { }]"
+        }
+        lappend lines [format "+ %s_c=%.10e" $mode [dict get $parameters c]]
+    }
+    return [join $lines \n]
+}
+
+# Decks
+# The whole circuit: signoff's header and core netlist, then the off-core
+# networks of src/cutsail.sp without its own copy of the core.
+proc model::offcore {root} {
+    set channel [open [file join $root src cutsail.sp] r]
+    set text [read $channel]
+    close $channel
+    set kept {}
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+(\S+)} $line -> name]} {
+            switch -- $name {
+                coil.sp {
+                    lappend kept ".include [file join $root src coil.sp]"
+                }
+                cutsail_core.sp {
+                    set found 1
+                }
+                default {
+                    error "src/cutsail.sp includes $name, which the model bench does not know"
+                }
+            }
+            continue
+        }
+        lappend kept $line
+    }
+    if {!$found} {
+        error "src/cutsail.sp no longer includes cutsail_core.sp"
+    }
+    return [join $kept \n]
+}
+
+proc model::runs_control {runs {stop 80n}} {
+    variable columns
+    set lines {}
+    foreach run $runs {
+        lassign $run name mode dbm
+        set level [expr {$mode eq "lg" ? 1 : 0}]
+        lappend lines "alterparam pin_dbm=[format %.4f $dbm]" "alterparam lg_from=$level" \
+                "alterparam lg_to=$level" "reset" "tran 6.4p $stop 0 6.4p" \
+                "wrdata $name.txt [join $columns { }]" "destroy all" ""
+    }
+    return [join $lines \n]
+}
+
+proc model::circuit_deck {root header netlist runs} {
+    variable columns
+    return "* Cutsail model bench: the whole circuit
+
+.include $header
+.include $netlist
+[offcore $root]
+.include [file join $root benches fixture.sp]
+
+.param f0=2.45e9 pin_dbm=-20
+.param emf={sqrt(200*1e-3*pow(10, pin_dbm/10))}
+.param lg_from=0 lg_to=0 lg_at=1
+.param pd_from=0 pd_to=0 pd_at=1
+
+xdut inp inn outp outn vdd vss iref lg pd cutsail
+
+.save [join $columns { }]
+
+.control
+set wr_singlescale
+set wr_vecnames
+[runs_control $runs]
+.endc
+
+.end
+"
+}
+
+# The model in the same ports: 50 ohm port sources and loads, lg and pd
+# through 1 kohm as in the circuit's fixture
+proc model::model_deck {card vdd runs {stop 80n}} {
+    variable columns
+    return "* Cutsail model bench: the envelope model
+
+.param vdd=$vdd
+.param f0=2.45e9 pin_dbm=-20
+.param emf={sqrt(200*1e-3*pow(10, pin_dbm/10))}
+.param lg_from=0 lg_to=0
+
+vinp inp 0 dc 0 portnum 1 z0 50 sin(0 {emf} {f0})
+vinn inn 0 dc 0 portnum 2 z0 50 sin(0 {-emf} {f0})
+[envelope_load $card lg_from]
+
+.control
+set wr_singlescale
+set wr_vecnames
+[runs_control $runs $stop]
+.endc
+
+.end
+"
+}
+
+# The model between the inputs and its 50 ohm loads, lg from a parameter
+proc model::envelope_load {card lg_parameter} {
+    return "voutp outp 0 dc 0 portnum 3 z0 50
+voutn outn 0 dc 0 portnum 4 z0 50
+vlg lg_drive 0 {$lg_parameter*vdd}
+rlg lg_drive lg 1k
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+
+$card
+nenvelope inp inn outp outn lg pd envelope"
+}
+
+# A record's closing lines: its failures, or the line that says there were none
+proc model::failure_lines {failures title none} {
+    if {[llength $failures] == 0} {
+        return [list $none]
+    }
+    return [concat [list $title ""] [lmap failure $failures {string cat "- " $failure}]]
+}
+
+# ngspice in a run folder
+# Each run's table is removed first and must be written again; a log line
+# that starts with "Error" fails the run too.
+proc model::simulate {folder deck_name text runs} {
+    set folder [file normalize $folder]
+    set path [file join $folder $deck_name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    foreach run $runs {
+        file delete -force [file join $folder [lindex $run 0].txt]
+    }
+
+    set log [file join $folder [file rootname $deck_name].log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck_name > $log 2>@1} message]
+    cd $here
+    if {$status} {
+        error "ngspice on $deck_name failed: $message (log in $log)"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp {^\s*Error} $line]} {
+            error "ngspice on $deck_name: $line"
+        }
+    }
+    foreach run $runs {
+        if {![file exists [file join $folder [lindex $run 0].txt]]} {
+            error "ngspice on $deck_name wrote no table for run [lindex $run 0] (log in $log)"
+        }
+    }
+}
+
+# A run's table, checked against the drive and mode that it was meant for
+proc model::read_point {folder run vdd} {
+    lassign $run name mode dbm
+    set table [table::read [file join $folder $name.txt]]
+    set point [curve::point $table]
+    if {abs([dict get $point pin_dbm] - $dbm) > 0.05} {
+        error [format "run %s: drive %.3f dBm, meant %.3f dBm" $name [dict get $point pin_dbm] $dbm]
+    }
+    set level [figures::mean_at_end $table v(lg)]
+    set wanted [expr {$mode eq "lg" ? $vdd : 0.0}]
+    if {abs($level - $wanted) > 0.05 * $vdd} {
+        error [format "run %s: lg at %.3f V, meant %.3f V for %s" $name $level $wanted $mode]
+    }
+    return $point
+}
+
+# A fitted model from its bench's run folder: the card, and the highest
+# fit drive of each mode, past which the fit is not to be trusted
+proc model::fitted {folder} {
+    set path [file join $folder envelope.model]
+    if {[catch {open $path r} channel]} {
+        error "no fitted model at $path"
+    }
+    set card [string trim [read $channel]]
+    close $channel
+    if {![string match ".model envelope cutsail*" $card] || ![regexp {vdd=(\S+)} $card -> vdd]} {
+        error "$path is not a .model card of the envelope model"
+    }
+    set path [file join $folder fit_drives.txt]
+    if {[catch {open $path r} channel]} {
+        error "no fit drives at $path"
+    }
+    set top [dict create]
+    foreach line [split [string trim [read $channel]] \n] {
+        set values [lrange $line 1 end]
+        if {[llength $values] == 0 || [lsearch -not -regexp $values {^-?[0-9.]+$}] >= 0} {
+            close $channel
+            error "$path: garbled line \"$line\""
+        }
+        dict set top [lindex $line 0] [tcl::mathfunc::max {*}$values]
+    }
+    close $channel
+    foreach mode {hg lg} {
+        if {![dict exists $top $mode]} {
+            error "$path holds no fit drives for $mode"
+        }
+    }
+    return [dict create card $card vdd $vdd top $top]
+}
+
+proc model::spiceinit {folder osdi} {
+    if {![file exists $osdi]} {
+        error "compiled model $osdi is missing (make model)"
+    }
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nosdi $osdi"
+    close $channel
+}
+
+proc model::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; the model bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+# The bench
+# First the -20 dBm high-gain run, which sets the linearity drive, then the
+# other circuit runs, the fit, and the model at every drive.
+proc model::bench {} {
+    variable modes
+    set root [pwd]
+    set folder [environment SIGNOFF_DIR]
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    set vdd [environment SIGNOFF_VDD]
+    spiceinit $folder [file join $root build model cutsail.osdi]
+    set lines {}
+
+    set first [list circuit_hg_checked hg -20.0]
+    simulate $folder circuit_gain.sp [circuit_deck $root $header $netlist [list $first]] [list $first]
+    set small [read_point $folder $first $vdd]
+    set lin_dbm [expr {4.0 - [dict get $small gain_db]}]
+
+    set runs {}
+    foreach mode $modes {
+        foreach drive [drives $mode $lin_dbm] {
+            lassign $drive name dbm use
+            if {"$mode $name" eq "hg checked"} {
+                continue
+            }
+            lappend runs [list circuit_${mode}_$name $mode $dbm]
+        }
+    }
+    simulate $folder circuit.sp [circuit_deck $root $header $netlist $runs] $runs
+
+    # fit each mode
+    set fits [dict create]
+    foreach mode $modes {
+        set points {}
+        set fit_names {}
+        foreach drive [drives $mode $lin_dbm] {
+            lassign $drive name dbm use
+            if {$use eq "fit"} {
+                lappend points [read_point $folder [list circuit_${mode}_$name $mode $dbm] $vdd]
+                lappend fit_names [format "%s %.2f" $name $dbm]
+            }
+        }
+        dict set fits $mode [fit_mode $points]
+        lappend lines "# $mode fit drives (dBm): [join $fit_names {, }]"
+    }
+    set card [card envelope $fits $vdd]
+    set channel [open [file join $folder envelope.model] w]
+    puts $channel $card
+    close $channel
+    set channel [open [file join $folder fit_drives.txt] w]
+    foreach mode $modes {
+        set fit_dbm {}
+        foreach drive [drives $mode $lin_dbm] {
+            lassign $drive name dbm use
+            if {$use eq "fit"} {
+                lappend fit_dbm [format %.3f $dbm]
+            }
+        }
+        puts $channel "$mode $fit_dbm"
+    }
+    close $channel
+
+    # the model at every drive, the circuit's beside it
+    set model_runs {}
+    foreach mode $modes {
+        foreach drive [drives $mode $lin_dbm] {
+            lassign $drive name dbm
+            lappend model_runs [list model_${mode}_$name $mode $dbm]
+        }
+    }
+    simulate $folder model.sp [model_deck $card $vdd $model_runs] $model_runs
+
+    lappend lines [format "# linearity drive %.3f dBm (4 dBm less the -20 dBm high gain of %.3f dB)" \
+            $lin_dbm [dict get $small gain_db]]
+    lappend lines "# mode run drive_dbm circuit_pout_dbm model_pout_dbm circuit_phase_deg model_phase_deg"
+    set errors [dict create]
+    foreach mode $modes {
+        foreach drive [drives $mode $lin_dbm] {
+            lassign $drive name dbm use
+            set circuit [read_point $folder [list circuit_${mode}_$name $mode $dbm] $vdd]
+            set envelope [read_point $folder [list model_${mode}_$name $mode $dbm] $vdd]
+            set error_db [expr {abs([dict get $envelope pout_dbm] - [dict get $circuit pout_dbm])}]
+            lappend lines [format "# %s %s %.3f %.3f %.3f %.2f %.2f" $mode $name $dbm \
+                    [dict get $circuit pout_dbm] [dict get $envelope pout_dbm] \
+                    [dict get $circuit phase_deg] [dict get $envelope phase_deg]]
+            if {$use eq "check"} {
+                dict set errors $mode $name $error_db
+            }
+            if {$name eq "small"} {
+                dict set gains $mode [dict get $circuit gain_db]
+            }
+        }
+    }
+    foreach mode $modes {
+        lappend lines [figures::line ${mode}_small_err_db [dict get $errors $mode checked]]
+        lappend lines [figures::line ${mode}_lin_err_db [dict get $errors $mode lin]]
+    }
+    lappend lines [format "# circuit step at -30 dBm %.3f dB" [expr {[dict get $gains hg] - [dict get $gains lg]}]]
+    return $lines
+}
+
+proc model::main {arguments} {
+    if {$arguments ne "bench"} {
+        error "usage: tclsh model.tcl bench (in a signoff command bench)"
+    }
+    return [bench]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {puts [join [model::main $::argv] \n]} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}

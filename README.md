@@ -25,6 +25,21 @@ layout/cutsail_core.tcl draws cutsail_core in Magic from the kit's device genera
 
 signoff/cutsail_core.toml (kind analog) holds the core to zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match in netgen, and function_extracted at every corner. signoff/cutsail.toml runs every row of the whole circuit with the core extracted from this layout.
 
+## Model
+
+model/cutsail.va is a narrowband envelope model of the whole circuit in Verilog-A, for system work at one corner. It takes the input's squared envelope from the input voltage v and its quadrature, u = v^2 + (dv/dt / w0)^2 with w0 at 2.45 GHz, and drives the output with G(u) (v cos phi(u) + dv/dt / w0 sin phi(u)), a copy of the carrier scaled by the gain G and advanced by the AM-PM phi. Both are smooth in u:
+
+```
+ln G(u) = a0 + a1 u + a2 u^2 - a3 ln(1 + c u^3)
+phi(u)  = b0 + b1 u + b2 u^2 + b3 ln(1 + c u^3)
+```
+
+The u and u^2 terms carry the expansion of class AB and the logarithm the compression, which bends over at the knee c. With no square root and no division by a signal, the model is regular at zero drive, where ngspice finds its operating point. Each mode has its own nine parameters, and lg and pd switch between them as they switch the circuit, at half the supply. The input is 100 ohm differential and the output is the voltage into a matched 100 ohm load, from twice that behind 100 ohm. `make model` compiles it with OpenVAF to build/model/cutsail.osdi, which ngspice loads with `osdi` in its .spiceinit.
+
+The model bench (`measure/model.tcl`, a command bench of signoff/cutsail.toml) fits the model at each corner to the whole circuit with the core extracted from its layout. It first runs the circuit at -20 dBm in high gain, which sets the linearity drive (4 dBm less that gain). It then runs both modes at -30 dBm, which fixes the gain and the mode step, at two drives between -20 dBm and the linearity drive, and at four drives past the linearity drive (2.5 to 10 dB past it in high gain, 3.5 to 14 dB in low gain, because low gain compresses about 4 dB later). No fit drive lies within 0.5 dB of either checked drive, and the bench prints them. The -30 dBm point is weighted ten to one, the knee c is taken from a grid of 20 a decade, and the other coefficients by least squares. The bench then runs the fitted model at every drive and prints the model's output error at -20 dBm and at the linearity drive in both modes, as magnitudes. It takes about 5.5 minutes a corner (18 transients of 80 ns).
+
+Outside its fit drives the model is not trusted, and the records never run it past its highest fit drive. It has no memory at the envelope, so two-tone products hold only as far as the circuit has none at the beat frequency. It carries no harmonics, noise or supply current, and its input is an exact 100 ohm, where the circuit's S11 is -13.6 dB at worst.
+
 ## Results
 
 Every figure below is from the whole circuit with cutsail_core extracted from its layout (capacitance only) and the off-core networks as schematic, from the run of `bash .ci/run` on a clean clone on 2026-12-21 (`signoff run signoff/cutsail.toml`). The worst corner is named where the row holds at every corner; the seven corners are the five locked ones and the two passives crossings of signoff/cutsail.toml (ss_hot_passives_low, ff_cold_passives_high).
@@ -47,7 +62,7 @@ Every figure below is from the whole circuit with cutsail_core extracted from it
 | idle.ipd_ua (stretch) | at most 20 uA | | 0.016 uA at ff_hot |
 | cutsail_core func.hg_gain_db (function_extracted) | at least 8 dB | 12.57 dB | 10.55 dB at ss_hot |
 
-Not met: the four rows of the model, which is not built yet, and the stretch row pae, 0.03 % short at tt. signoff/pending lists the model's rows with every other part not built yet (the model, its fault, the extracted compression record and the datasheet), and CI prints that list.
+Not met: the stretch row pae, 0.03 % short at tt. signoff/pending lists what is not built yet, and CI prints that list.
 
 The re-bias for 240 degrees at P1dB costs power. The first cut, biased for 240 degrees at the linearity drive, drew 5.08 mW at idle and reached 17.0 % PAE at the linearity drive (schematic with estimated wire loads); the extracted core now draws 7.70 mW at idle and reaches 14.97 % PAE, just under the 15 % stretch limit. In return the gain at -20 dBm at tt went from 11.74 dB (first cut, schematic) to 12.57 dB (extracted).
 
@@ -94,6 +109,10 @@ On the first extracted core func took 123 s and lin 37 s, against 7 s and 3 s on
 | doc/wake.md | `make wake` | extracted core | func's 550 ns gain against a 1.5 us run at ss_cold and ss_hot |
 | doc/crossings.md | `make crossings` | extracted core | gain, lin, sparam and idle at the supply crossings (ss at 1.98 V, ff at 1.62 V, tt at both) and the passives crossings |
 | doc/mismatch.md | `make mismatch` | schematic | 200 mismatch samples at tt of h2 and of gain, with mean, sigma and worst |
+| doc/amam.md | `make amam` | model, fitted to the extracted core | the model's AM-AM and AM-PM at every corner in both modes, from 30 dB under its P1dB to 3 dB past it, its P1dB beside the extracted one of doc/angle.md, and the model bench's figures |
+| doc/twotone.md | `make twotone` | model, fitted at tt | IM3 and OIP3 in both modes, tones at 2.445 and 2.455 GHz |
+| doc/compression.md | `make compression` | extracted core and model at tt | the whole circuit from -30 to 4 dBm in 1 dB steps, both modes, beside the model at the same drives |
+| doc/datasheet.md | `make datasheet` | all of the above | every figure with its minimum, typical and maximum over the corners, from the last signoff run and the records, with plots |
 
 The mismatch record runs on the schematic, where each input device is one instance of 50 fingers, because 200 samples on the extracted core would take about 40 minutes on 8 cores. The 30 samples of the second_harmonic row in CI run on the extracted core, where each finger has its own mismatch draw.
 
@@ -120,10 +139,15 @@ make angle       # doc/angle.md
 make wake        # doc/wake.md
 make crossings   # doc/crossings.md
 make mismatch    # doc/mismatch.md
+make model       # build/model/cutsail.osdi from model/cutsail.va
+make amam        # doc/amam.md
+make twotone     # doc/twotone.md
+make compression # doc/compression.md
+make datasheet   # doc/datasheet.md and its plots, from the last signoff run and the records
 make times       # each bench's run time at tt from the last signoff run
 ```
 
-CI runs `.ci/run`, which installs make and Tcl from Debian's packages, checks that ngspice, Magic, signoff and the sky130A kit are on the machine, and runs `make test`. The records are make targets outside CI.
+CI runs `.ci/run`, which installs make and Tcl from Debian's packages, checks that ngspice, Magic, OpenVAF, signoff and the sky130A kit are on the machine, and runs `make test`, which compiles the model and draws the layout before the sign-off. The records are make targets outside CI. `make datasheet` also needs gnuplot (Debian's gnuplot-nox), which CI does not install because no test uses it.
 
 ## Sign-off
 
@@ -133,6 +157,11 @@ The project needs `signoff`, the sign-off tool installed on the machine. It simu
 |---|---|---|
 | tests/faults/center_tap_bypassed.patch | the output feed coils wired straight to vdd, leaving the center-tap resistor out | mu_common_hg |
 | tests/faults/cascode_poly_strap.patch | the cascode row drawn without its poly strap, so one finger of each unit floats | lvs of cutsail_core |
+| tests/faults/input_fingers.patch | the input devices netlisted and drawn with 6 fingers instead of 50, so the mirror ratio is 2.4 | model_hg_linear (the model misses the saturated output at ss_hot) |
+
+## Logic
+
+Cutsail has no logic. lg and pd drive NMOS gates directly (the gainsel switch and the bias clamp), so there is no RTL, no Icarus testbench, no OpenROAD flow and no logic fault.
 
 ## Layout of the project
 
@@ -140,8 +169,9 @@ The project needs `signoff`, the sign-off tool installed on the machine. It simu
 |---|---|
 | src | one subcircuit a file: coil, pair, replica, gainsel, pdclamp, cutsail_core, cutsail |
 | layout | the Magic script of cutsail_core and the generator of its picture |
-| benches | the fixture and the decks: func, gain, lin, sparam, h2, idle, and angle and wake for the make targets |
-| measure | Tcl: the DFT over whole periods with its settling test, the mixed-mode S-parameters and mu, the P1dB search and each bench's figures |
+| benches | the fixture and the decks: func, gain, lin, sparam, h2, idle, and angle, wake and compression for the make targets |
+| model | the Verilog-A envelope model |
+| measure | Tcl: the DFT over whole periods with its settling test, the mixed-mode S-parameters and mu, the P1dB search, each bench's figures, compression points and two-tone products, and the model bench with its fit |
 | scripts | the generators of the records in doc/ |
 | tests | tcltest, with inputs in tests/cases and the planted faults in tests/faults |
 | signoff | the configurations, the locked limits and the pending list |
