@@ -25,7 +25,8 @@ signoff:
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
-	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
+	echo; echo "Pending (signoff/pending):"; \
+	if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi; \
 	exit $$status
 
 test: model unit layout signoff

@@ -1,4 +1,4 @@
-# Bench run times from signoff's run folders: deck written to last file written
+# Bench run times from signoff's run folders: first file written to last
 
 proc main {folder corner} {
     set benches [lsort [glob -nocomplain -directory $folder -type d *]]
@@ -12,10 +12,18 @@ proc main {folder corner} {
         if {![file isdirectory $run]} {
             set run [lindex [lsort [glob -nocomplain -directory $bench -type d ${corner}*]] 0]
         }
-        if {$run eq "" || ![file exists [file join $run run.sp]]} {
+        # a deck bench starts with its run.sp, a command bench with its command line
+        set first ""
+        foreach name {run.sp command.log.cmd} {
+            if {$run ne "" && [file exists [file join $run $name]]} {
+                set first [file join $run $name]
+                break
+            }
+        }
+        if {$first eq ""} {
             error "no run at $corner under $bench"
         }
-        set start [file mtime [file join $run run.sp]]
+        set start [file mtime $first]
         set end $start
         foreach path [glob -directory $run *] {
             set end [expr {max($end, [file mtime $path])}]

@@ -42,7 +42,7 @@ Outside its fit drives the model is not trusted, and the records never run it pa
 
 ## Results
 
-Every figure below is from the whole circuit with cutsail_core extracted from its layout (capacitance only) and the off-core networks as schematic, from the run of `bash .ci/run` on a clean clone on 2026-12-21 (`signoff run signoff/cutsail.toml`). The worst corner is named where the row holds at every corner; the seven corners are the five locked ones and the two passives crossings of signoff/cutsail.toml (ss_hot_passives_low, ff_cold_passives_high).
+Every figure below is from the whole circuit with cutsail_core extracted from its layout (capacitance only) and the off-core networks as schematic, or from the model fitted to it, from the run of `bash .ci/run` on a clean clone of commit f750c6c on 2026-12-22 (`signoff run signoff/cutsail.toml`, SIGNOFF PASS, and `signoff run signoff/cutsail_core.toml`, SIGNOFF PASS). The worst corner is named where the row holds at every corner; the seven corners are the five locked ones and the two passives crossings of signoff/cutsail.toml (ss_hot_passives_low, ff_cold_passives_high). [doc/datasheet.md](doc/datasheet.md) gives every figure with its minimum, typical and maximum over the corners, its source and its run, with plots, for the engineer who integrates Cutsail.
 
 | row | specification | tt | worst corner |
 |---|---|---|---|
@@ -60,9 +60,13 @@ Every figure below is from the whole circuit with cutsail_core extracted from it
 | idle.pq_mw, replica and reference included | at most 30 mW | 7.70 mW | tt only |
 | lin.pae_pct (stretch) | at least 15 % | 14.97 %, not met | tt only |
 | idle.ipd_ua (stretch) | at most 20 uA | | 0.016 uA at ff_hot |
+| model.hg_small_err_db, model against extracted | at most 1 dB | 0.041 dB | 0.041 dB at tt |
+| model.hg_lin_err_db | at most 1 dB | 0.140 dB | 0.140 dB at tt |
+| model.lg_small_err_db | at most 1 dB | 0.012 dB | 0.031 dB at ff_cold |
+| model.lg_lin_err_db | at most 1 dB | 0.046 dB | 0.448 dB at ss_cold |
 | cutsail_core func.hg_gain_db (function_extracted) | at least 8 dB | 12.57 dB | 10.55 dB at ss_hot |
 
-Not met: the stretch row pae, 0.03 % short at tt. signoff/pending lists what is not built yet, and CI prints that list.
+Not met: the stretch row pae, 0.03 % short at tt, which is printed and gates nothing. signoff/pending, which CI prints, is empty: every binding row is met and every part of the specification is built.
 
 The re-bias for 240 degrees at P1dB costs power. The first cut, biased for 240 degrees at the linearity drive, drew 5.08 mW at idle and reached 17.0 % PAE at the linearity drive (schematic with estimated wire loads); the extracted core now draws 7.70 mW at idle and reaches 14.97 % PAE, just under the 15 % stretch limit. In return the gain at -20 dBm at tt went from 11.74 dB (first cut, schematic) to 12.57 dB (extracted).
 
@@ -84,7 +88,7 @@ The figures against the budget of the architecture, at tt unless named:
 | wake-up | 300 ns, 400 ns at ss | func at 550 ns within 0.0003 dB of a 1.5 us run at ss_cold and ss_hot (`make wake`, doc/wake.md) | met |
 | conduction angle at the high-gain P1dB drive | 240 degrees, within 15 | 240.3 degrees at tt, 232.8 to 251.5 over the corners (`make angle`, doc/angle.md) | met |
 | conduction angle at the low-gain P1dB drive | under the high-gain angle | 213.6 to 222.9 degrees, under it at every corner | met |
-| CI run time | under 30 min on 8 cores, under 120 min on 2 | 9.8 min for the whole `bash .ci/run` on 8 cores; about 65 CPU minutes of simulation, so about 40 min on 2 cores (estimate) | met |
+| CI run time | under 30 min on 8 cores, under 120 min on 2 | 22.3 min for the whole `bash .ci/run` on 8 cores; 128 CPU minutes, so about 65 min on 2 cores (estimate) | met |
 
 The output at the linearity drive stays under the budget because the stage there is flat rather than expanding: at 2 mA a side the gain at 4 dBm less the gain is within 0.6 dB of its -20 dBm value, and below it at every corner but ss_cold. It keeps 0.40 dB over the 3 dBm limit at the worst corner, under the 0.5 dB we aimed to keep. The least mu is under the budget's 1.3 because the common mode of a tailless pair sees the 0.5 nH package ground coil, which the 34 ohm center-tap resistor damps only partly. doc/notes/ keeps the design failures met on the way, with their causes and fixes, and doc/design_review.rst the review of the plan with the run that covers each finding.
 
@@ -92,14 +96,15 @@ Bench run times at tt on the extracted core, read from the run folders of the sa
 
 | bench | run time (s) |
 |---|---|
-| func | 131 |
-| gain | 42 |
-| lin | 39 |
+| func | 125 |
+| gain | 35 |
+| lin | 41 |
 | sparam | 2 |
-| h2 | 56 |
+| h2 | 57 |
 | idle | 13 |
+| model | 331 |
 
-On the first extracted core func took 123 s and lin 37 s, against 7 s and 3 s on the schematic: Magic extracts each finger as its own device, 244 devices against the schematic's 35. The whole `bash .ci/run` took 589 s on 8 cores, of which the signoff run of signoff/cutsail.toml took 422 s for its rows. The simulations of both configurations add up to about 3,900 s of run time, so a 2-core machine would take about 40 minutes; that figure is an estimate from the run folders, not a run on 2 cores.
+On the first extracted core func took 123 s and lin 37 s, against 7 s and 3 s on the schematic: Magic extracts each finger as its own device, 244 devices against the schematic's 35. The model bench runs 18 transients of the whole circuit a corner, so it is the longest bench, and the fault that it catches runs it again at every corner. The whole `bash .ci/run` took 22.3 min on 8 cores (128 CPU minutes), of which the signoff run of signoff/cutsail.toml took 746 s for its rows and 421 s for its two faults. A 2-core machine would take about 65 minutes; that figure is an estimate from the CPU time, not a run on 2 cores.
 
 ## Records
 
