@@ -357,8 +357,10 @@ proc model::failure_lines {failures title none} {
 }
 
 # ngspice in a run folder
-# Each run's table is removed first and must be written again; a log line
-# that starts with "Error" fails the run too.
+# Each run's table is removed first and must be written again. A log line
+# that starts with "Error" fails the run too, and so does a model parameter
+# that ngspice ignores, because a card that does not match the compiled
+# model would otherwise run with the defaults.
 proc model::simulate {folder deck_name text runs} {
     set folder [file normalize $folder]
     set path [file join $folder $deck_name]
@@ -381,8 +383,8 @@ proc model::simulate {folder deck_name text runs} {
     set text [read $channel]
     close $channel
     foreach line [split $text \n] {
-        if {[regexp {^\s*Error} $line]} {
-            error "ngspice on $deck_name: $line"
+        if {[regexp {^\s*Error} $line] || [regexp {unrecognized parameter} $line]} {
+            error "ngspice on $deck_name: [string trim $line]"
         }
     }
     foreach run $runs {

@@ -260,10 +260,10 @@ test r3-1.1 {a model without its expansion term moves the output at -20 dBm} -se
     set card ".model envelope cutsail hg_a0=1.45 hg_a1=10"
     set runs {{model_hg hg -20.0}}
     set gains {}
-    foreach osdi [list $::osdi [file join $scratch patched.osdi]] name {whole patched} {
+    foreach compiled [list $::osdi [file join $scratch patched.osdi]] name {whole patched} {
         set folder [file join $scratch $name]
         file mkdir $folder
-        model::spiceinit $folder $osdi
+        model::spiceinit $folder $compiled
         model::simulate $folder model.sp [model::model_deck $card 1.8 $runs] $runs
         lappend gains [dict get [curve::point [table::read [file join $folder model_hg.txt]]] gain_db]
     }
@@ -272,6 +272,20 @@ test r3-1.1 {a model without its expansion term moves the output at -20 dBm} -se
 } -cleanup {
     removeDirectory model_r3
 } -result {ok ok}
+
+test simulate-1.1 {a card that the compiled model does not know is refused} -body {
+    set runs {{model_hg hg -30.0}}
+    model_run model_unknown ".model envelope cutsail hg_a4=1" $runs
+} -cleanup {
+    removeDirectory model_unknown
+} -returnCodes error -result {ngspice on model.sp: unrecognized parameter (hg_a4) - ignored}
+
+test simulate-1.2 {a run that ngspice cannot start is refused} -body {
+    set runs {{model_hg hg -30.0}}
+    model_run model_nomodel ".model envelope absent hg_a0=1" $runs
+} -cleanup {
+    removeDirectory model_nomodel
+} -returnCodes error -match glob -result {ngspice on model.sp failed: *}
 
 test spiceinit-1.1 {a missing compiled model is refused} -body {
     model::spiceinit [makeDirectory model_missing] /nonexistent/cutsail.osdi
