@@ -2,28 +2,15 @@
 
 source [file join [file dirname [info script]] figures.tcl]
 
-namespace eval curve {
-    variable f0 2.45e9
-    variable periods 10
-}
+namespace eval curve {}
 
 # One drive of a single-tone run
 # u is the incident wave's squared amplitude at the input, in V^2: half the
 # differential EMF, squared. The phase is the output's lead on the EMF.
 proc curve::point {table} {
-    variable f0
-    variable periods
-    set time [table::column $table time]
-    set t_end [lindex $time end]
     set result [figures::powers $table]
-
-    set source [figures::difference [figures::emf $table p] [figures::emf $table n]]
-    set output [figures::difference [table::column $table v(outp)] [table::column $table v(outn)]]
-    lassign [tone::harmonic [tone::window $time $source $f0 $t_end $periods] 1 $periods] source_amplitude source_phase
-    lassign [tone::harmonic [tone::window $time $output $f0 $t_end $periods] 1 $periods] - output_phase
-    set lead [wrap [expr {$output_phase - $source_phase}]]
-
-    dict set result u [expr {($source_amplitude / 2.0) ** 2}]
+    set lead [wrap [expr {[dict get $result output_phase] - [dict get $result source_phase]}]]
+    dict set result u [expr {([dict get $result source_amplitude] / 2.0) ** 2}]
     dict set result phase_deg [expr {$lead * 180.0 / acos(-1.0)}]
     return $result
 }
@@ -80,6 +67,13 @@ proc curve::p1db {points reference_dbm} {
         return [dict create pin_dbm $pin pout_dbm [expr {$pin + $target}] reference_db $reference]
     }
     error [format "p1db: the gain never falls 1 dB below %.3f dB up to %.3f dBm" $reference [lindex $points end 0]]
+}
+
+# Curve points {pin_dbm pout_dbm gain_db} from curve::point results
+proc curve::from_points {points} {
+    lmap point $points {
+        list [dict get $point pin_dbm] [dict get $point pout_dbm] [dict get $point gain_db]
+    }
 }
 
 # A column of a sorted curve at a drive, straight-line between points

@@ -40,7 +40,8 @@ proc figures::dbm {watts} {
 # Powers at the end of a run
 # Input is the available power of both sources, output the power into both
 # 50 ohm loads, each from the fundamental of the differential wave. The
-# settling window sits gap earlier, half the run unless given.
+# settling window sits gap earlier, half the run unless given. Both
+# fundamentals' amplitudes and phases are returned too.
 proc figures::powers {table {gap {}}} {
     variable f0
     variable periods
@@ -54,12 +55,13 @@ proc figures::powers {table {gap {}}} {
     tone::settled $time $output $f0 $t_end $periods $gap
 
     set source [difference [emf $table p] [emf $table n]]
-    set source_amplitude [tone::fundamental $time $source $f0 $t_end $periods]
-    set output_amplitude [tone::fundamental $time $output $f0 $t_end $periods]
+    lassign [tone::harmonic [tone::window $time $source $f0 $t_end $periods] 1 $periods] source_amplitude source_phase
+    lassign [tone::harmonic [tone::window $time $output $f0 $t_end $periods] 1 $periods] output_amplitude output_phase
     set pin [expr {$source_amplitude ** 2 / 800.0}]
     set pout [expr {$output_amplitude ** 2 / 200.0}]
     return [dict create pin_dbm [dbm $pin] pout_dbm [dbm $pout] \
-            gain_db [expr {[dbm $pout] - [dbm $pin]}] pin_w $pin pout_w $pout]
+            gain_db [expr {[dbm $pout] - [dbm $pin]}] pin_w $pin pout_w $pout \
+            source_amplitude $source_amplitude source_phase $source_phase output_phase $output_phase]
 }
 
 # Mean over whole periods at the end of a run

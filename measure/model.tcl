@@ -20,8 +20,12 @@ namespace eval model {
     variable knee_decades {-1 7}
     variable knee_steps 20
 
+    # The fit is trusted up to this far past its highest drive
+    variable fit_margin_db 0.5
+
     variable modes {hg lg}
     variable columns {v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn) v(lg)}
+    variable osdi [file join [file dirname [file dirname [file normalize [info script]]]] build model cutsail.osdi]
 }
 
 # Drives of one mode: name, dBm and use, with the linearity drive known
@@ -313,7 +317,6 @@ set wr_vecnames
 # The model in the same ports: 50 ohm port sources and loads, lg and pd
 # through 1 kohm as in the circuit's fixture
 proc model::model_deck {card vdd runs {stop 80n}} {
-    variable columns
     return "* Cutsail model bench: the envelope model
 
 .param vdd=$vdd
@@ -444,6 +447,21 @@ proc model::fitted {folder} {
     return [dict create card $card vdd $vdd top $top]
 }
 
+proc model::trusted {fitted mode dbm} {
+    variable fit_margin_db
+    return [expr {$dbm <= [dict get $fitted top $mode] + $fit_margin_db}]
+}
+
+# The fitted model alone at each run's drive, in a scratch folder of its own
+proc model::run_fitted {scratch fitted runs {stop 20n}} {
+    variable osdi
+    file mkdir $scratch
+    spiceinit $scratch $osdi
+    set vdd [dict get $fitted vdd]
+    simulate $scratch model.sp [model_deck [dict get $fitted card] $vdd $runs $stop] $runs
+    return [lmap run $runs {read_point $scratch $run $vdd}]
+}
+
 proc model::spiceinit {folder osdi} {
     if {![file exists $osdi]} {
         error "compiled model $osdi is missing (make model)"
@@ -465,67 +483,67 @@ proc model::environment {name} {
 # other circuit runs, the fit, and the model at every drive.
 proc model::bench {} {
     variable modes
-    set root [pwd]
+    variable osdi
     set folder [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
     set vdd [environment SIGNOFF_VDD]
-    spiceinit $folder [file join $root build model cutsail.osdi]
+    spiceinit $folder $osdi
+    set root [pwd]
     set lines {}
 
     set first [list circuit_hg_checked hg -20.0]
     simulate $folder circuit_gain.sp [circuit_deck $root $header $netlist [list $first]] [list $first]
     set small [read_point $folder $first $vdd]
+    set circuit(hg,checked) $small
     set lin_dbm [expr {4.0 - [dict get $small gain_db]}]
 
     set runs {}
     foreach mode $modes {
-        foreach drive [drives $mode $lin_dbm] {
-            lassign $drive name dbm use
-            if {"$mode $name" eq "hg checked"} {
-                continue
+        set drives($mode) [drives $mode $lin_dbm]
+        foreach drive $drives($mode) {
+            lassign $drive name dbm
+            if {"$mode $name" ne "hg checked"} {
+                lappend runs [list circuit_${mode}_$name $mode $dbm]
             }
-            lappend runs [list circuit_${mode}_$name $mode $dbm]
         }
     }
     simulate $folder circuit.sp [circuit_deck $root $header $netlist $runs] $runs
 
-    # fit each mode
+    # every circuit run read once, then each mode fitted
     set fits [dict create]
+    set fit_file {}
     foreach mode $modes {
         set points {}
         set fit_names {}
-        foreach drive [drives $mode $lin_dbm] {
+        set fit_dbm {}
+        foreach drive $drives($mode) {
             lassign $drive name dbm use
+            if {![info exists circuit($mode,$name)]} {
+                set circuit($mode,$name) [read_point $folder [list circuit_${mode}_$name $mode $dbm] $vdd]
+            }
             if {$use eq "fit"} {
-                lappend points [read_point $folder [list circuit_${mode}_$name $mode $dbm] $vdd]
+                lappend points $circuit($mode,$name)
                 lappend fit_names [format "%s %.2f" $name $dbm]
+                lappend fit_dbm [format %.3f $dbm]
             }
         }
         dict set fits $mode [fit_mode $points]
         lappend lines "# $mode fit drives (dBm): [join $fit_names {, }]"
+        lappend fit_file "$mode $fit_dbm"
     }
     set card [card envelope $fits $vdd]
     set channel [open [file join $folder envelope.model] w]
     puts $channel $card
     close $channel
     set channel [open [file join $folder fit_drives.txt] w]
-    foreach mode $modes {
-        set fit_dbm {}
-        foreach drive [drives $mode $lin_dbm] {
-            lassign $drive name dbm use
-            if {$use eq "fit"} {
-                lappend fit_dbm [format %.3f $dbm]
-            }
-        }
-        puts $channel "$mode $fit_dbm"
-    }
+    puts $channel [join $fit_file \n]
     close $channel
 
     # the model at every drive, the circuit's beside it
     set model_runs {}
     foreach mode $modes {
-        foreach drive [drives $mode $lin_dbm] {
+        foreach drive $drives($mode) {
             lassign $drive name dbm
             lappend model_runs [list model_${mode}_$name $mode $dbm]
         }
@@ -535,29 +553,22 @@ proc model::bench {} {
     lappend lines [format "# linearity drive %.3f dBm (4 dBm less the -20 dBm high gain of %.3f dB)" \
             $lin_dbm [dict get $small gain_db]]
     lappend lines "# mode run drive_dbm circuit_pout_dbm model_pout_dbm circuit_phase_deg model_phase_deg"
-    set errors [dict create]
     foreach mode $modes {
-        foreach drive [drives $mode $lin_dbm] {
-            lassign $drive name dbm use
-            set circuit [read_point $folder [list circuit_${mode}_$name $mode $dbm] $vdd]
+        foreach drive $drives($mode) {
+            lassign $drive name dbm
             set envelope [read_point $folder [list model_${mode}_$name $mode $dbm] $vdd]
-            set error_db [expr {abs([dict get $envelope pout_dbm] - [dict get $circuit pout_dbm])}]
+            set error($mode,$name) [expr {abs([dict get $envelope pout_dbm] - [dict get $circuit($mode,$name) pout_dbm])}]
             lappend lines [format "# %s %s %.3f %.3f %.3f %.2f %.2f" $mode $name $dbm \
-                    [dict get $circuit pout_dbm] [dict get $envelope pout_dbm] \
-                    [dict get $circuit phase_deg] [dict get $envelope phase_deg]]
-            if {$use eq "check"} {
-                dict set errors $mode $name $error_db
-            }
-            if {$name eq "small"} {
-                dict set gains $mode [dict get $circuit gain_db]
-            }
+                    [dict get $circuit($mode,$name) pout_dbm] [dict get $envelope pout_dbm] \
+                    [dict get $circuit($mode,$name) phase_deg] [dict get $envelope phase_deg]]
         }
     }
     foreach mode $modes {
-        lappend lines [figures::line ${mode}_small_err_db [dict get $errors $mode checked]]
-        lappend lines [figures::line ${mode}_lin_err_db [dict get $errors $mode lin]]
+        lappend lines [figures::line ${mode}_small_err_db $error($mode,checked)]
+        lappend lines [figures::line ${mode}_lin_err_db $error($mode,lin)]
     }
-    lappend lines [format "# circuit step at -30 dBm %.3f dB" [expr {[dict get $gains hg] - [dict get $gains lg]}]]
+    lappend lines [format "# circuit step at -30 dBm %.3f dB" \
+            [expr {[dict get $circuit(hg,small) gain_db] - [dict get $circuit(lg,small) gain_db]}]]
     return $lines
 }
 

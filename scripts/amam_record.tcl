@@ -57,17 +57,6 @@ proc bench_errors {folder} {
     return $figures
 }
 
-proc run_model {scratch fitted runs} {
-    file mkdir $scratch
-    model::spiceinit $scratch [file normalize build/model/cutsail.osdi]
-    model::simulate $scratch model.sp [model::model_deck [dict get $fitted card] [dict get $fitted vdd] $runs 20n] $runs
-    set points {}
-    foreach run $runs {
-        lappend points [model::read_point $scratch $run [dict get $fitted vdd]]
-    }
-    return $points
-}
-
 # One corner: the model's P1dB from a sweep of whole dBm, then its curve
 # from 30 dB under P1dB to 3 dB past it
 proc corner_record {folder corner} {
@@ -75,18 +64,14 @@ proc corner_record {folder corner} {
     set fitted [model::fitted [file join $folder spec model $corner]]
     set result [dict create errors [bench_errors [file join $folder spec model $corner]]]
     foreach mode {hg lg} {
-        set top [dict get $fitted top $mode]
         set runs {}
         foreach dbm $sweep_dbm {
-            if {$dbm <= $top + 0.5} {
+            if {[model::trusted $fitted $mode $dbm]} {
                 lappend runs [list sweep_${mode}_[llength $runs] $mode $dbm]
             }
         }
-        set points [run_model [file join $folder records $corner sweep_$mode] $fitted $runs]
-        set curve [lmap point $points {
-            list [dict get $point pin_dbm] [dict get $point pout_dbm] [dict get $point gain_db]
-        }]
-        set p1db [curve::p1db $curve -20.0]
+        set points [model::run_fitted [file join $folder records $corner sweep_$mode] $fitted $runs]
+        set p1db [curve::p1db [curve::from_points $points] -20.0]
         dict set result $mode p1db $p1db
 
         set runs {}
@@ -94,9 +79,9 @@ proc corner_record {folder corner} {
             lappend runs [list curve_${mode}_[llength $runs] $mode [expr {[dict get $p1db pin_dbm] + $offset}]]
         }
         set rows {}
-        foreach offset $offsets point [run_model [file join $folder records $corner curve_$mode] $fitted $runs] {
+        foreach offset $offsets point [model::run_fitted [file join $folder records $corner curve_$mode] $fitted $runs] {
             set dbm [expr {[dict get $p1db pin_dbm] + $offset}]
-            if {$dbm > $top + 0.5} {
+            if {![model::trusted $fitted $mode $dbm]} {
                 lappend rows [list $offset $dbm]
             } else {
                 lappend rows [list $offset $dbm [dict get $point pout_dbm] [dict get $point gain_db] [dict get $point phase_deg]]

@@ -12,17 +12,11 @@ proc sweep_folder {folder dbm} {
     error [format "no run of the sweep at %g dBm" $dbm]
 }
 
-proc curve_of {points} {
-    lmap point $points {
-        list [dict get $point pin_dbm] [dict get $point pout_dbm] [dict get $point gain_db]
-    }
-}
-
 proc p1db_cells {points} {
     if {[llength $points] < 2} {
         return {failed failed}
     }
-    if {[catch {curve::p1db [curve_of $points] -20.0} result]} {
+    if {[catch {curve::p1db [curve::from_points $points] -20.0} result]} {
         return [list "failed: $result" "failed"]
     }
     return [list [format %.2f [dict get $result pin_dbm]] [format %.2f [dict get $result pout_dbm]]]
@@ -31,8 +25,6 @@ proc p1db_cells {points} {
 proc main {folder drives} {
     set drives [split $drives ,]
     set fitted [model::fitted [file join $folder model spec model tt]]
-    set card [dict get $fitted card]
-    set vdd [dict get $fitted vdd]
     set failures {}
 
     # extracted core, one folder a drive
@@ -62,19 +54,14 @@ proc main {folder drives} {
             lappend runs [list [format "model_%s_%d" $mode [llength $runs]] $mode $dbm]
         }
     }
-    set scratch [file join $folder model_runs]
-    file mkdir $scratch
-    model::spiceinit $scratch [file normalize build/model/cutsail.osdi]
-    model::simulate $scratch model.sp [model::model_deck $card $vdd $runs 20n] $runs
     foreach mode {hg lg} {
         set envelope($mode) {}
         set trusted($mode) {}
     }
-    foreach run $runs {
+    foreach run $runs point [model::run_fitted [file join $folder model_runs] $fitted $runs] {
         lassign $run - mode dbm
-        set point [model::read_point $scratch $run $vdd]
         lappend envelope($mode) $point
-        if {$dbm <= [dict get $fitted top $mode] + 0.5} {
+        if {[model::trusted $fitted $mode $dbm]} {
             lappend trusted($mode) $point
         }
     }
@@ -107,7 +94,7 @@ proc main {folder drives} {
                 set cells [list [format %.3f [dict get $point pout_dbm]] [format %.3f [dict get $point gain_db]] \
                         [format %.2f [dict get $point phase_deg]]]
             }
-            if {$dbm > [dict get $fitted top $mode] + 0.5} {
+            if {![model::trusted $fitted $mode $dbm]} {
                 lappend cells "past the fit" "" ""
             } else {
                 lappend cells [format %.3f [dict get $model pout_dbm]] [format %.3f [dict get $model gain_db]] \

@@ -54,7 +54,7 @@ proc main {folder} {
     }
     set scratch [file join $folder records]
     file mkdir $scratch
-    model::spiceinit $scratch [file normalize build/model/cutsail.osdi]
+    model::spiceinit $scratch $model::osdi
     model::simulate $scratch two_tone.sp [two_tone_deck [dict get $fitted card] $vdd $runs] $runs
 
     set rows {}
