@@ -57,12 +57,18 @@ wake: layout
 times:
 	tclsh scripts/run_times.tcl build/signoff/cutsail/spec tt
 
+# Records. signoff sim exits 1 on a missed row as well as on a failed run,
+# so its status is ignored and the record's generator decides instead,
+# failing when any figure was not made. $(call record,NAME,GENERATOR)
+# writes doc/NAME.md: a record with failures is kept, one that could not be
+# written at all leaves doc/NAME.md as it was.
+record = $(2) > build/$(1).md; \
+	status=$$?; \
+	if [ -s build/$(1).md ]; then mv build/$(1).md doc/$(1).md; cat doc/$(1).md; fi; \
+	exit $$status
+
 # Crossings: each block's shortest bench once at every crossing, extracted core.
-# A crossing is CORNER@VDD, or a corner alone at its own supply. signoff sim
-# exits 1 on a missed row as well as on a failed run, so its status is
-# ignored here and the record fails instead when any figure was not made.
-# A record with failures is kept, one that could not be written at all
-# leaves doc/crossings.md as it was.
+# A crossing is CORNER@VDD, or a corner alone at its own supply.
 CROSSINGS := ss_cold@1.98 ss_hot@1.98 ff_cold@1.62 ff_hot@1.62 tt@1.62 tt@1.98 \
 	ss_hot_passives_low ff_cold_passives_high
 
@@ -74,44 +80,30 @@ crossings: layout
 		command="$(SIGNOFF) sim $(CONFIG) gain lin sparam idle $$options -j $(JOBS) --out build/crossings/$$crossing"; \
 		echo "$$command"; $$command; \
 	done; \
-	tclsh scripts/crossings_record.tcl build/crossings signoff/cutsail.limits.toml $(CROSSINGS) > build/crossings.md; \
-	status=$$?; \
-	if [ -s build/crossings.md ]; then mv build/crossings.md doc/crossings.md; cat doc/crossings.md; fi; \
-	exit $$status
+	$(call record,crossings,tclsh scripts/crossings_record.tcl build/crossings signoff/cutsail.limits.toml $(CROSSINGS))
 
-# Mismatch at tt, seeds 1 to MISMATCH_SAMPLES, h2 and gain. As above, the
-# record and not signoff's status decides.
+# Mismatch at tt, seeds 1 to MISMATCH_SAMPLES, h2 and gain
 MISMATCH_SAMPLES := 200
 
 mismatch:
 	@rm -rf build/mismatch; \
 	command="$(SIGNOFF) sim $(CONFIG) h2 gain --schematic --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch"; \
 	echo "$$command"; $$command; \
-	tclsh scripts/mismatch_record.tcl build/mismatch $(MISMATCH_SAMPLES) signoff/cutsail.limits.toml > build/mismatch.md; \
-	status=$$?; \
-	if [ -s build/mismatch.md ]; then mv build/mismatch.md doc/mismatch.md; cat doc/mismatch.md; fi; \
-	exit $$status
+	$(call record,mismatch,tclsh scripts/mismatch_record.tcl build/mismatch $(MISMATCH_SAMPLES) signoff/cutsail.limits.toml)
 
 # Model records. Each fits the model at its corners with the model bench
-# (whole circuit, extracted core), then runs the model alone. As for the
-# crossings, the record decides the status.
+# (whole circuit, extracted core), then runs the model alone.
 amam: model layout
 	@rm -rf build/amam; \
 	command="$(SIGNOFF) sim $(CONFIG) model --corner $(ALL_CORNERS) -j $(JOBS) --out build/amam"; \
 	echo "$$command"; $$command; \
-	tclsh scripts/amam_record.tcl build/amam $(ALL_CORNERS) doc/angle.md > build/amam.md; \
-	status=$$?; \
-	if [ -s build/amam.md ]; then mv build/amam.md doc/amam.md; cat doc/amam.md; fi; \
-	exit $$status
+	$(call record,amam,tclsh scripts/amam_record.tcl build/amam $(ALL_CORNERS) doc/angle.md)
 
 twotone: model layout
 	@rm -rf build/twotone; \
 	command="$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/twotone"; \
 	echo "$$command"; $$command; \
-	tclsh scripts/twotone_record.tcl build/twotone > build/twotone.md; \
-	status=$$?; \
-	if [ -s build/twotone.md ]; then mv build/twotone.md doc/twotone.md; cat doc/twotone.md; fi; \
-	exit $$status
+	$(call record,twotone,tclsh scripts/twotone_record.tcl build/twotone)
 
 # the whole circuit at every drive from -30 to 4 dBm, 1 dB apart, beside
 # the model fitted at tt
@@ -123,10 +115,7 @@ compression: model layout
 	echo "$$command"; $$command; \
 	command="$(SIGNOFF) sim $(CONFIG) compression --corner tt --at pin_dbm=$(COMPRESSION_DRIVES) -j $(JOBS) --out build/compression/sweep"; \
 	echo "$$command"; $$command; \
-	tclsh scripts/compression_record.tcl build/compression $(COMPRESSION_DRIVES) > build/compression.md; \
-	status=$$?; \
-	if [ -s build/compression.md ]; then mv build/compression.md doc/compression.md; cat doc/compression.md; fi; \
-	exit $$status
+	$(call record,compression,tclsh scripts/compression_record.tcl build/compression $(COMPRESSION_DRIVES))
 
 # Datasheet from the figures of the last whole signoff run, the records in
 # doc/ and an S-parameter run at tt. signoff sim exits 1 on a missed row as
