@@ -137,7 +137,9 @@ datasheet: layout
 # cutsail_core's GDS from the Magic script, and the picture of it in doc/
 LAYOUT_GDS := build/layout/cutsail_core.gds
 PYTHON_EXE ?= python3
-PDK_ROOT ?= /opt/pdk
+
+# Magic's rc file finds the kit through PDK_ROOT in its environment
+export PDK_ROOT ?= /opt/pdk
 
 layout:
 	mkdir -p build/layout
