@@ -134,16 +134,19 @@ datasheet: layout
 	gnuplot build/datasheet/datasheet.gp
 	mv build/datasheet/datasheet.md doc/datasheet.md
 
-# cutsail_core's GDS from the Magic script, and the picture of it in doc/
+# The drawn cells from their Magic scripts, and the picture of the core in doc/
 LAYOUT_GDS := build/layout/cutsail_core.gds
+LAYOUT_BUILT := $(LAYOUT_GDS) build/layout/outnet.gds build/layout/outnet.lef
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
 	mkdir -p build/layout
-	rm -f $(LAYOUT_GDS)
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cutsail_core.tcl < /dev/null
-	test -s $(LAYOUT_GDS)
+	rm -f $(LAYOUT_BUILT)
+	$(MAGIC) layout/cutsail_core.tcl < /dev/null
+	$(MAGIC) layout/outnet.tcl < /dev/null
+	for file in $(LAYOUT_BUILT); do test -s $$file || { echo "$$file was not written"; exit 1; }; done
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py $(LAYOUT_GDS) doc/layout.png

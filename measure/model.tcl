@@ -24,6 +24,7 @@ namespace eval model {
     variable fit_margin_db 0.5
 
     variable modes {hg lg}
+    variable drawn {cutsail_core outnet}
     variable columns {v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn) v(lg)}
     variable osdi [file join [file dirname [file dirname [file normalize [info script]]]] build model cutsail.osdi]
 }
@@ -242,35 +243,48 @@ proc model::card {name fits vdd} {
 }
 
 # Decks
-# The whole circuit: signoff's header and core netlist, then the off-core
-# networks of src/cutsail.sp without its own copy of the core.
+# The whole circuit: signoff's header and the netlist of the drawn cells,
+# then the rest of src/cutsail.sp without its own copies of those cells.
 proc model::offcore {root} {
+    variable drawn
     set channel [open [file join $root src cutsail.sp] r]
     set text [read $channel]
     close $channel
     set kept {}
-    set found 0
+    set found {}
     foreach line [split $text \n] {
         if {[regexp {^\.include\s+(\S+)} $line -> name]} {
-            switch -- $name {
-                coil.sp {
-                    lappend kept ".include [file join $root src coil.sp]"
-                }
-                cutsail_core.sp {
-                    set found 1
-                }
-                default {
-                    error "src/cutsail.sp includes $name, which the model bench does not know"
-                }
+            if {$name eq "coil.sp"} {
+                lappend kept ".include [file join $root src coil.sp]"
+            } elseif {[file rootname $name] in $drawn} {
+                lappend found [file rootname $name]
+            } else {
+                error "src/cutsail.sp includes $name, which the model bench does not know"
             }
             continue
         }
         lappend kept $line
     }
-    if {!$found} {
-        error "src/cutsail.sp no longer includes cutsail_core.sp"
+    foreach cell $drawn {
+        if {$cell ni $found} {
+            error "src/cutsail.sp no longer includes $cell.sp"
+        }
     }
     return [join $kept \n]
+}
+
+# Every drawn cell must come from signoff's netlist, so a bench whose cell
+# key leaves one out stops here rather than in ngspice.
+proc model::netlist_cells {netlist} {
+    variable drawn
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    foreach cell $drawn {
+        if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s" $text]} {
+            error "$netlist holds no subcircuit $cell; list it in the model bench's cell key"
+        }
+    }
 }
 
 proc model::runs_control {runs {stop 80n}} {
@@ -488,6 +502,7 @@ proc model::bench {} {
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
     set vdd [environment SIGNOFF_VDD]
+    netlist_cells $netlist
     spiceinit $folder $osdi
     set root [pwd]
     set lines {}

@@ -88,11 +88,11 @@ test card-1.1 {the .model card carries every coefficient of both modes} -body {
 
 # The whole circuit's deck
 
-test offcore-1.1 {the off-core networks without the schematic core} -body {
+test offcore-1.1 {the top level without the schematic core and outnet} -body {
     set text [model::offcore $::root]
-    list [regexp {cutsail_core\.sp} $text] [regexp {\.subckt cutsail } $text] \
+    list [regexp {cutsail_core\.sp} $text] [regexp {outnet\.sp} $text] [regexp {\.subckt cutsail } $text] \
             [regexp [file join $::root src coil.sp] $text]
-} -result {0 1 1}
+} -result {0 0 1 1}
 
 test offcore-1.2 {an include the bench does not know is refused} -setup {
     set scratch [makeDirectory offcore_root]
@@ -113,6 +113,32 @@ test offcore-1.3 {a top level without the core is refused} -setup {
 } -cleanup {
     removeDirectory offcore_root
 } -returnCodes error -result {src/cutsail.sp no longer includes cutsail_core.sp}
+
+test offcore-1.4 {a top level without outnet is refused} -setup {
+    set scratch [makeDirectory offcore_root]
+    file mkdir [file join $scratch src]
+    makeFile ".include coil.sp\n.include cutsail_core.sp\n" [file join $scratch src cutsail.sp]
+} -body {
+    model::offcore $scratch
+} -cleanup {
+    removeDirectory offcore_root
+} -returnCodes error -result {src/cutsail.sp no longer includes outnet.sp}
+
+test netlist-1.1 {a netlist with both drawn cells is taken} -setup {
+    set path [makeFile ".subckt cutsail_core gp gn dp dn vdd vss iref lg pd\n.ends\n.SUBCKT outnet dp dn ct outp outn vdd vss\n.ends\n" cells_both.spice]
+} -body {
+    model::netlist_cells $path
+} -cleanup {
+    removeFile cells_both.spice
+} -result {}
+
+test netlist-1.2 {a netlist of the core alone is refused} -setup {
+    set path [makeFile ".subckt cutsail_core gp gn dp dn vdd vss iref lg pd\n.ends\n" cells_core.spice]
+} -body {
+    model::netlist_cells $path
+} -cleanup {
+    removeFile cells_core.spice
+} -returnCodes error -match glob -result {*cells_core.spice holds no subcircuit outnet; list it in the model bench's cell key}
 
 test environment-1.1 {outside signoff the bench refuses to start} -setup {
     set saved [array get ::env SIGNOFF_DIR]
