@@ -618,19 +618,19 @@ Cutsail is a 2.45 GHz pseudo-differential class-AB driver amplifier on SKY130. I
 ## Block diagram
 
 ```
-          off-core, lumped             cutsail_core (drawn)                           off-core, lumped
+          off-core, lumped             cutsail_core (drawn)                           outnet (drawn), coils lumped
 inp ──10 nH──┬── gp ──1.8p──┬──50Ω── M1p ── M2p ── dp ──┬──0.8p──┬── outp
              72f            2.4k       |  vcas: 6k from vdd, 31k to ground    4.3 nH  740Ω
 inn ──10 nH──┴── gn ──1.8p──┼──50Ω── M1n ── M2n ── dn ──┼──0.8p──┼── outn
                             │          (divider foot switched by vbias)        4.3 nH  740Ω
-                          vbias                                                  └── 34Ω ── vdd
+                          vbias                                                  └── ct ── 34Ω ── vdd
 iref ── replica (3 x 2.5 um) ── 3k ──┤ 3.2p
 lg ──── gainsel (+2 x 3 um, switched in its source)
 pd ──── pdclamp (vbias to vss)
 vdd ── on-core decoupling, 9.4 pF with 12 Ω in series ── vss
 ```
 
-cutsail_core is the drawn part. The coils are lumped models with a Q of 8 at 2.45 GHz, and the capacitors and resistors of the input and output networks are kit devices that no layout draws. A figure marked extracted comes from the whole circuit with cutsail_core extracted from its layout (capacitance only) and those networks as schematic.
+Two cells are drawn, cutsail_core and outnet, the on-die part of the output network. The coils are lumped models with a Q of 8 at 2.45 GHz. A figure marked extracted comes from the whole circuit with both cells extracted from their layouts (capacitance only).
 
 ## Pins
 

@@ -3,19 +3,19 @@
 Cutsail is a 2.45 GHz pseudo-differential class-AB driver for the Wi-Fi transmitter of a network-bridge chip on SKY130. It sits between the upconversion mixer and an external power stage, takes 100 ohm differential in and drives 100 ohm differential out, from a 1.8 V supply. Each side is a common-source nfet_01v8 of 50 fingers under a cascode of the same size, with no tail. A diode replica of the input device, three fingers of 2.5 um fed from a 100 uA reference, sets the gate bias at a mirror ratio of 20, about 2.1 mA a side. The ratio is sized so that the input device conducts for 240 degrees at the high-gain P1dB drive, and because the replica tracks the input device's threshold, the angle follows process and temperature. The cascode gates sit at 0.84 vdd, from a divider that vbias switches off in power-down, which keeps the input device's drain near the replica's and so holds the current to the replica's ratio over the corners. lg switches two more fingers in beside the replica, for a smaller angle and 2.8 to 3.5 dB less gain. pd clamps the bias line to ground.
 
 ```
-          off-core, lumped             cutsail_core (drawn)                           off-core, lumped
+          off-core, lumped             cutsail_core (drawn)                           outnet (drawn), coils lumped
 inp ──10 nH──┬── gp ──1.8p──┬──50Ω── M1p ── M2p ── dp ──┬──0.8p──┬── outp
              72f            2.4k       |  vcas: 6k from vdd, 31k to ground    4.3 nH  740Ω
 inn ──10 nH──┴── gn ──1.8p──┼──50Ω── M1n ── M2n ── dn ──┼──0.8p──┼── outn
                             │          (divider foot switched by vbias)        4.3 nH  740Ω
-                          vbias                                                  └── 34Ω ── vdd
+                          vbias                                                  └── ct ── 34Ω ── vdd
 iref ── replica (3 x 2.5 um) ── 3k ──┤ 3.2p
 lg ──── gainsel (+2 x 3 um, switched in its source)
 pd ──── pdclamp (vbias to vss)
 vdd ── on-core decoupling, 9.4 pF with 12 Ω in series ── vss
 ```
 
-The coils are lumped models with a Q of 8 at 2.45 GHz and stay outside the drawn core. The capacitors and resistors of the input and output networks (the 72 fF input capacitor, the 0.8 pF output capacitors, the 740 ohm shunts and the 34 ohm center-tap resistor) are kit devices that no layout draws: they are simulated as schematic beside the extracted core. Only nfet_01v8, cap_mim_m3_1 and res_high_po are used.
+The coils are lumped models with a Q of 8 at 2.45 GHz and stay outside the drawn cells. outnet is the drawn part of the output network, a leaf cell beside cutsail_core. It holds the two 0.8 pF output capacitors, the two 740 ohm shunts and the 34 ohm center-tap resistor from vdd to ct, the node from which the feed coils supply both drains. The benches simulate it extracted, together with the extracted core. Only nfet_01v8, cap_mim_m3_1 and res_high_po are used.
 
 ## Layout
 
@@ -23,7 +23,17 @@ The coils are lumped models with a Q of 8 at 2.45 GHz and stay outside the drawn
 
 layout/cutsail_core.tcl draws cutsail_core in Magic from the kit's device generators (27,537 um2). The input devices sit in one row, interdigitated p n n p outwards from the middle and mirrored, so both sides share a centroid, with dummies at both ends; the replica and the gainsel fingers sit at that centroid in the same row. The cascodes take the same slots in the row above. The coupling MIMs, bias and gate resistors, the cascode gate divider and its MIM, the replica filter, the clamp, the switch and the supply decoupling surround them, with substrate taps. The nine ports are pins on metal, and the nets that benches probe (cp, cn, sw, casb, vbias) and the gate nodes are labelled in the top cell. Drain, source and vss wires are sized for 20 mA of peak drain current a side as if it were DC, the largest peak at P1dB in doc/angle.md. `make layout` writes the GDS under build/, and doc/layout.png is written from it by layout/png.py (`make layout-png`).
 
-signoff/cutsail_core.toml (kind analog) holds the core to zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match in netgen, and function_extracted at every corner. signoff/cutsail.toml runs every row of the whole circuit with the core extracted from this layout.
+layout/outnet.tcl draws outnet (2,574 um2) from the same generators, mirrored about the pair's axis. The dp capacitor is placed on the left and the dn capacitor on the right, each with its top plate on the drain and its bottom plate on the output, which runs down on metal3 with the shunt beside it. The three center-tap resistors sit on the axis above the capacitors, with vdd on their upper pads and ct on their lower pads, and ct runs down between the capacitors on metal4. A substrate tap strip under the shunts carries vss. The drain and output lines are 4 um wide for the 20 mA peak, and so is the center-tap lead, which carries the DC of both sides (about 8 mA at the linearity drive). The script writes the GDS and the LEF abstract, build/layout/outnet.lef, in which every port is a pin.
+
+| outnet pin | layer | place |
+|---|---|---|
+| dp, dn | metal4 | left and right edges, on the capacitors' top plates |
+| ct | metal4 | on the axis, between the capacitors |
+| outp, outn | metal3 | bottom edge, under each capacitor |
+| vdd | metal4 | top, over the center-tap resistors |
+| vss | metal3 | bottom edge, on the axis |
+
+signoff/cutsail_core.toml (kind analog) holds the core to zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match in netgen, and function_extracted at every corner. signoff/outnet.toml holds outnet to the same DRC and LVS, signoff's LEF check, and the row output_network_loss at every corner: the loss from the drains into the 100 ohm differential load at 2.45 GHz, with the feed coils, which reads 1.30 to 1.76 dB extracted (worst at ff_cold). signoff/cutsail.toml runs every row of the whole circuit with both cells extracted from these layouts.
 
 ## Model
 
@@ -36,7 +46,7 @@ phi(u)  = b0 + b1 u + b2 u^2 + b3 ln(1 + c u^3)
 
 The u and u^2 terms carry the expansion of class AB and the logarithm the compression, which bends over at the knee c. With no square root and no division by a signal, the model is regular at zero drive, where ngspice finds its operating point. Each mode has its own nine parameters, and lg and pd switch between them as they switch the circuit, at half the supply. The input is 100 ohm differential and the output is the voltage into a matched 100 ohm load, from twice that behind 100 ohm. `make model` compiles it with OpenVAF to build/model/cutsail.osdi, which ngspice loads with `osdi` in its .spiceinit.
 
-The model bench (`measure/model.tcl`, a command bench of signoff/cutsail.toml) fits the model at each corner to the whole circuit with the core extracted from its layout. It first runs the circuit at -20 dBm in high gain, which sets the linearity drive (4 dBm less that gain). It then runs both modes at -30 dBm, which fixes the gain and the mode step, at two drives between -20 dBm and the linearity drive, and at four drives past the linearity drive (2.5 to 10 dB past it in high gain, 3.5 to 14 dB in low gain, because low gain compresses about 4 dB later). No fit drive lies within 0.5 dB of either checked drive, and the bench prints them. The -30 dBm point is weighted ten to one, the knee c is taken from a grid of 20 a decade, and the other coefficients by least squares. The bench then runs the fitted model at every drive and prints the model's output error at -20 dBm and at the linearity drive in both modes, as magnitudes. It takes about 5.5 minutes a corner (18 transients of 80 ns).
+The model bench (`measure/model.tcl`, a command bench of signoff/cutsail.toml) fits the model at each corner to the whole circuit with cutsail_core and outnet extracted from their layouts. A command bench's $SIGNOFF_NETLIST holds only the cells in its `cell` key, so the bench lists both, and it stops if either is missing. It first runs the circuit at -20 dBm in high gain, which sets the linearity drive (4 dBm less that gain). It then runs both modes at -30 dBm, which fixes the gain and the mode step, at two drives between -20 dBm and the linearity drive, and at four drives past the linearity drive (2.5 to 10 dB past it in high gain, 3.5 to 14 dB in low gain, because low gain compresses about 4 dB later). No fit drive lies within 0.5 dB of either checked drive, and the bench prints them. The -30 dBm point is weighted ten to one, the knee c is taken from a grid of 20 a decade, and the other coefficients by least squares. The bench then runs the fitted model at every drive and prints the model's output error at -20 dBm and at the linearity drive in both modes, as magnitudes. It takes about 5.5 minutes a corner (18 transients of 80 ns).
 
 Outside its fit drives the model is not trusted, and the records never run it past its highest fit drive. It has no memory at the envelope, so two-tone products hold only as far as the circuit has none at the beat frequency. It carries no harmonics, noise or supply current, and its input is an exact 100 ohm, where the circuit's S11 is -13.6 dB at worst.
 
@@ -138,7 +148,7 @@ The mismatch record runs on the schematic, where each input device is one instan
 ```
 make sim         # func and gain at tt, with a small table of results
 make test        # tcltest, the layout, then signoff run on every configuration in signoff/
-make layout      # build/layout/cutsail_core.gds from layout/cutsail_core.tcl
+make layout      # the GDS of cutsail_core and outnet, and outnet's LEF, from layout/
 make layout-png  # doc/layout.png from the GDS
 make angle       # doc/angle.md
 make wake        # doc/wake.md
@@ -156,7 +166,7 @@ CI runs `.ci/run`, which installs make and Tcl from Debian's packages, checks th
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine. It simulates every bench of signoff/cutsail.toml at the seven corners (tt, ss_cold, ss_hot, ff_cold and ff_hot of the locked limits, and the two passives crossings), runs the 30-sample mismatch run where the specification asks for one, checks DRC, LVS and the extracted function of the drawn core with signoff/cutsail_core.toml, plants the faults in tests/faults/ in copies of the project, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds every row not met yet and every part of the specification not built yet.
+The project needs `signoff`, the sign-off tool installed on the machine. It simulates every bench of signoff/cutsail.toml at the seven corners (tt, ss_cold, ss_hot, ff_cold and ff_hot of the locked limits, and the two passives crossings), runs the 30-sample mismatch run where the specification asks for one, checks DRC, LVS and the extracted function of the drawn core with signoff/cutsail_core.toml, and DRC, LVS, the LEF and the loss of outnet with signoff/outnet.toml, plants the faults in tests/faults/ in copies of the project, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds every row not met yet and every part of the specification not built yet.
 
 | fault | slip | caught by |
 |---|---|---|
@@ -172,12 +182,12 @@ Cutsail has no logic. lg and pd drive NMOS gates directly (the gainsel switch an
 
 | folder | contents |
 |---|---|
-| src | one subcircuit a file: coil, pair, replica, gainsel, pdclamp, cutsail_core, cutsail |
-| layout | the Magic script of cutsail_core and the generator of its picture |
-| benches | the fixture and the decks: func, gain, lin, sparam, h2, idle, and angle, wake and compression for the make targets |
+| src | one subcircuit a file: coil, pair, replica, gainsel, pdclamp, cutsail_core, outnet, cutsail |
+| layout | the Magic scripts of cutsail_core and outnet, and the generator of the core's picture |
+| benches | the fixture and the decks: func, gain, lin, sparam, h2, idle, outnet's loss, and angle, wake and compression for the make targets |
 | model | the Verilog-A envelope model |
 | measure | Tcl: the DFT over whole periods with its settling test, the mixed-mode S-parameters and mu, the P1dB search, each bench's figures, compression points and two-tone products, and the model bench with its fit |
 | scripts | the generators of the records in doc/ |
 | tests | tcltest, with inputs in tests/cases and the planted faults in tests/faults |
-| signoff | the configurations, the locked limits and the pending list |
+| signoff | the configurations, the locked limits, outnet's own limits and the pending list |
 | doc | the design review table, the records, the layout picture and notes on design failures |
