@@ -134,16 +134,18 @@ datasheet: layout
 	gnuplot build/datasheet/datasheet.gp
 	mv build/datasheet/datasheet.md doc/datasheet.md
 
-# cutsail_core's GDS from the Magic script, and the picture of it in doc/
+# cutsail_core's GDS and LEF from the Magic script, and the picture of it in doc/
 LAYOUT_GDS := build/layout/cutsail_core.gds
+LAYOUT_LEF := build/layout/cutsail_core.lef
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 
 layout:
 	mkdir -p build/layout
-	rm -f $(LAYOUT_GDS)
+	rm -f $(LAYOUT_GDS) $(LAYOUT_LEF)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cutsail_core.tcl < /dev/null
 	test -s $(LAYOUT_GDS)
+	test -s $(LAYOUT_LEF)
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py $(LAYOUT_GDS) doc/layout.png

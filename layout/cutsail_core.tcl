@@ -11,6 +11,8 @@ set replica_w 2.5
 set pitch 1.7
 set y_m2 8.7
 set out build/layout/cutsail_core.gds
+set lef build/layout/cutsail_core.lef
+set ports {gp gn dp dn vdd vss iref lg pd}
 
 # The 5.73 um resistors are drawn 0.51 um long, and the schematic must say
 # the same. At 0.5 um the generator's body is 0.34 um long in Magic, which
@@ -29,9 +31,14 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# A pin of one of the subcircuit's ports is made a port in the same order,
+# while the box is still on its shape, so the LEF gets it as a PIN.
 proc pin {text layer x0 y0 x1 y1} {
+    global ports
     rect $layer $x0 $y0 $x1 $y1
     label $text c $layer
+    set index [lsearch -exact $ports $text]
+    if {$index >= 0} { port make [expr {$index + 1}] }
 }
 
 # Place a generated device with its origin at (x, y). The generator puts the
@@ -531,11 +538,49 @@ rect m4 [expr {$x - 0.2}] $y_vbias [expr {$x + 0.2}] [expr {$y - 0.8}]
 rect m3 [expr {$rail_x + 0.5}] [lindex $bar_vss 0] [expr {$x_ccas - 7}] [lindex $bar_vss 1]
 rect m3 [expr {$x_ccas - 12}] [lindex $bar_vss 0] [expr {$x_ccas - 7}] [expr {$y_row_a - 14.8}]
 
+# Input capacitor: two halves in antiparallel, stacked on the axis above the
+# cascode row, so that each gate has one top and one bottom plate. The upper
+# half has its top plate on the left and the lower one, mirrored, on the
+# right, so both plates of a gate are on its own side and each gate reaches
+# them on a metal4 spine without crossing the other. The spines are fed by
+# metal5 bridges that are mirror images: up from the coupling MIM's top plate,
+# across their own side's drain bus, then in above the vss bar. The bar runs
+# out to ccas beside the gn bridge, so it is drawn as far out on the gp side.
+#
+# The bridges run 2.6 um above the dn bus, not on the bar: at 1.2 um the bus
+# coupled 1.4 fF into gp against 0.1 fF from dp into gn. Each drops onto its
+# coupling MIM just above the plate contacts, because a via4 over them breaks
+# Magic's MIM contact width rule.
+set cin_w 5.47
+set y_cin_upper 28.0
+set y_cin_lower 23.2
+set y_bridge 21.1
+set y_drop [expr {$y_cc + 15.8}]
+set x_drop [expr {$rail_x + 22.6}]
+place cin1 0 $y_cin_upper 0 sky130::sky130_fd_pr__cap_mim_m3_1 cin1 w $cin_w l 3.2
+place cin2 0 $y_cin_lower 1 sky130::sky130_fd_pr__cap_mim_m3_1 cin2 w $cin_w l 3.2
+rect m3 [expr {-$x_ccas + 7}] [lindex $bar_vss 0] [expr {-$rail_x - 0.5}] [lindex $bar_vss 1]
+foreach side {-1 1} {
+    # the generator's bottom plate strip starts 0.43 um out from the capacitor
+    set x_spine [expr {$side * ($cin_w / 2 + 0.43)}]
+    set x_near [expr {$side * 5.0}]
+    set x_far [expr {$side * $x_drop}]
+    rect m4 [expr {min($x_spine, $side * 6.6)}] [expr {$y_bridge - 0.8}] [expr {max($x_spine, $side * 6.6)}] [expr {$y_cin_upper + 1.4}]
+    rect m4 [expr {$x_far - 0.8}] [expr {$y_drop - 1.1}] [expr {$x_far + 0.8}] [expr {$y_drop + 0.7}]
+    rect m5 [expr {min($x_near, $x_far) - 0.8}] [expr {$y_bridge - 0.8}] [expr {max($x_near, $x_far) + 0.8}] [expr {$y_bridge + 0.8}]
+    rect m5 [expr {$x_far - 0.8}] [expr {$y_drop - 0.8}] [expr {$x_far + 0.8}] $y_bridge
+    foreach x [list $x_near $x_far] y [list $y_bridge $y_drop] {
+        rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    }
+}
+
 # Magic reports shapes that it cannot write, such as a via too small for a
-# cut, as feedback; a GDS with such a hole is not kept.
+# cut, as feedback; a GDS with such a hole is not kept, nor its LEF.
 gds write $out
 if {[feedback count] > 0} {
     file delete $out
     puts stderr "cutsail_core: [feedback count] shapes could not be written, no GDS"
+} else {
+    lef write $lef -hide
 }
 quit -noprompt

@@ -16,6 +16,7 @@ layers = [
     ((70, 20), 0x17becf, 3),   # metal3
     ((89, 44), 0xe377c2, 0),   # MIM
     ((71, 20), 0xbcbd22, 6),   # metal4
+    ((72, 20), 0x8c564b, 7),   # metal5
 ]
 
 view = lay.LayoutView()

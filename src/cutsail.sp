@@ -8,8 +8,6 @@
 * input match, 50 ohm per side up to the gate termination
 xlinp inp gp coil l=10n
 xlinn inn gn coil l=10n
-* one capacitor across the pair, so common mode does not see the chip ground through it
-xcin gp gn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 xcore gp gn dp dn vdd vss iref lg pd cutsail_core
 
