@@ -4,9 +4,9 @@ Cutsail is a 2.45 GHz pseudo-differential class-AB driver for the Wi-Fi transmit
 
 ```
           off-core, lumped             cutsail_core (drawn)                           off-core, lumped
-inp ──10 nH──┬── gp ──1.8p──┬──50Ω── M1p ── M2p ── dp ──┬──0.8p──┬── outp
-             72f            2.4k       |  vcas: 6k from vdd, 31k to ground    4.3 nH  740Ω
-inn ──10 nH──┴── gn ──1.8p──┼──50Ω── M1n ── M2n ── dn ──┼──0.8p──┼── outn
+inp ──10 nH── gp ──┬──1.8p──┬──50Ω── M1p ── M2p ── dp ──┬──0.8p──┬── outp
+                  72f       2.4k       |  vcas: 6k from vdd, 31k to ground    4.3 nH  740Ω
+inn ──10 nH── gn ──┴──1.8p──┼──50Ω── M1n ── M2n ── dn ──┼──0.8p──┼── outn
                             │          (divider foot switched by vbias)        4.3 nH  740Ω
                           vbias                                                  └── 34Ω ── vdd
 iref ── replica (3 x 2.5 um) ── 3k ──┤ 3.2p
@@ -15,15 +15,17 @@ pd ──── pdclamp (vbias to vss)
 vdd ── on-core decoupling, 9.4 pF with 12 Ω in series ── vss
 ```
 
-The coils are lumped models with a Q of 8 at 2.45 GHz and stay outside the drawn core. The capacitors and resistors of the input and output networks (the 72 fF input capacitor, the 0.8 pF output capacitors, the 740 ohm shunts and the 34 ohm center-tap resistor) are kit devices that no layout draws: they are simulated as schematic beside the extracted core. Only nfet_01v8, cap_mim_m3_1 and res_high_po are used.
+The coils are lumped models with a Q of 8 at 2.45 GHz and stay outside the drawn core, while the 72 fF input capacitor across the gates is drawn in it. The capacitors and resistors of the output network (the 0.8 pF output capacitors, the 740 ohm shunts and the 34 ohm center-tap resistor) are kit devices that no layout draws: they are simulated as schematic beside the extracted core. Only nfet_01v8, cap_mim_m3_1 and res_high_po are used.
 
 ## Layout
 
 ![cutsail_core layout](doc/layout.png)
 
-layout/cutsail_core.tcl draws cutsail_core in Magic from the kit's device generators (27,537 um2). The input devices sit in one row, interdigitated p n n p outwards from the middle and mirrored, so both sides share a centroid, with dummies at both ends; the replica and the gainsel fingers sit at that centroid in the same row. The cascodes take the same slots in the row above. The coupling MIMs, bias and gate resistors, the cascode gate divider and its MIM, the replica filter, the clamp, the switch and the supply decoupling surround them, with substrate taps. The nine ports are pins on metal, and the nets that benches probe (cp, cn, sw, casb, vbias) and the gate nodes are labelled in the top cell. Drain, source and vss wires are sized for 20 mA of peak drain current a side as if it were DC, the largest peak at P1dB in doc/angle.md. `make layout` writes the GDS under build/, and doc/layout.png is written from it by layout/png.py (`make layout-png`).
+layout/cutsail_core.tcl draws cutsail_core in Magic from the kit's device generators. It takes 27,537 um2, the figure cutsail_core.area_um2 of the LVS check in `signoff run signoff/cutsail_core.toml --only drc,lvs,pex,lef` on commit dc260af (2026-12-22). The input devices sit in one row, interdigitated p n n p outwards from the middle and mirrored, so both sides share a centroid, with dummies at both ends; the replica and the gainsel fingers sit at that centroid in the same row. The cascodes take the same slots in the row above. The coupling MIMs, bias and gate resistors, the cascode gate divider and its MIM, the replica filter, the clamp, the switch and the supply decoupling surround them, with substrate taps. The nine ports are pins on metal, each made a port in the subcircuit's order, and the nets that benches probe (cp, cn, sw, casb, vbias) and the gate nodes are labelled in the top cell. Drain, source and vss wires are sized for 20 mA of peak drain current a side as if it were DC, the largest peak at P1dB in doc/angle.md. `make layout` writes the GDS and the LEF abstract (build/layout/cutsail_core.lef, nine PINs and the rest as obstruction) under build/, and doc/layout.png is written from the GDS by layout/png.py (`make layout-png`).
 
-signoff/cutsail_core.toml (kind analog) holds the core to zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match in netgen, and function_extracted at every corner. signoff/cutsail.toml runs every row of the whole circuit with the core extracted from this layout.
+The input capacitor is drawn as two halves of 5.47 x 3.2 um in antiparallel, each with half the capacitance of the 6 x 6 um MIM it replaces, stacked on the axis above the cascode row so that each gate has one top plate and one bottom plate. gp and gn reach them on metal5 bridges that are mirror images of each other. Each bridge rises from its coupling MIM's top plate, crosses its own side's drain bus and runs in to the capacitor 2.6 um above the dn bus. At that height the dn bus couples 0.6 fF into gp and dp 0.07 fF into gn, against 1.4 and 0.1 fF with the bridges 1.2 um above the bus. The bridges add about 13 fF from each gate to ground and 4.7 fF between the gates, which moves the input match down by about 70 MHz. On commit dc260af at tt (`signoff sim` of sparam and gain on the extracted core), the best match moved from 2.47 to 2.40 GHz, the worst S11 in the band rose from -19.6 to -16.2 dB and the gain at -20 dBm fell from 12.57 to 12.32 dB. The figures under Results are from the run before the capacitor was drawn.
+
+signoff/cutsail_core.toml (kind analog) holds the core to zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match in netgen, a LEF that signoff's lef check finds true of the layout, and function_extracted at every corner. signoff/cutsail.toml runs every row of the whole circuit with the core extracted from this layout.
 
 ## Model
 
@@ -138,7 +140,7 @@ The mismatch record runs on the schematic, where each input device is one instan
 ```
 make sim         # func and gain at tt, with a small table of results
 make test        # tcltest, the layout, then signoff run on every configuration in signoff/
-make layout      # build/layout/cutsail_core.gds from layout/cutsail_core.tcl
+make layout      # build/layout/cutsail_core.gds and .lef from layout/cutsail_core.tcl
 make layout-png  # doc/layout.png from the GDS
 make angle       # doc/angle.md
 make wake        # doc/wake.md
