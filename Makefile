@@ -134,9 +134,10 @@ datasheet: layout
 	gnuplot build/datasheet/datasheet.gp
 	mv build/datasheet/datasheet.md doc/datasheet.md
 
-# The drawn cells from their Magic scripts, and the picture of the core in doc/
+# The drawn cells and their LEF abstracts from the Magic scripts, and the
+# picture of the core in doc/
 LAYOUT_GDS := build/layout/cutsail_core.gds
-LAYOUT_BUILT := $(LAYOUT_GDS) build/layout/outnet.gds build/layout/outnet.lef
+LAYOUT_BUILT := $(LAYOUT_GDS) build/layout/cutsail_core.lef build/layout/outnet.gds build/layout/outnet.lef
 PYTHON_EXE ?= python3
 
 # Magic's rc file finds the kit through PDK_ROOT in its environment
