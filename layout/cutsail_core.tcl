@@ -7,7 +7,8 @@ set replica_fingers 3
 set gainsel_fingers 2
 
 set finger_w 3
-set replica_w 2.5
+set replica_w 2.6
+set gainsel_w 3.12
 set pitch 1.7
 set y_m2 8.7
 set out build/layout/cutsail_core.gds
@@ -211,8 +212,8 @@ set bus_vss {-8.0 -3.0}
 # finger has its own strap of under 1 mA.
 
 # M1 row: input pair, replica and gainsel width, dummies. The replica has
-# 2.5 um fingers in a row of 3 um ones. Contact stacks, gate pads and the poly
-# strap follow each unit's own finger width.
+# 2.6 um fingers and the gainsel 3.12 um ones in a row of 3 um ones. Contact
+# stacks, gate pads and the poly strap follow each unit's own finger width.
 set count 0
 set iref_x {}
 set replica_x {}
@@ -221,7 +222,7 @@ set gate_x(p) {}
 set gate_x(n) {}
 foreach unit $m1_units {
     lassign $unit x kind nf
-    set w [expr {$kind eq "replica" ? $replica_w : $finger_w}]
+    set w [expr {$kind eq "replica" ? $replica_w : $kind eq "gainsel" ? $gainsel_w : $finger_w}]
     lassign [finger_span $w] hw lo hi
     place u[incr count] $x 0 0 sky130::sky130_fd_pr__nfet_01v8 u$count w $w l 0.15 nf $nf guard 0
     if {$kind eq "dummy"} {
@@ -551,7 +552,7 @@ rect m3 [expr {$x_ccas - 12}] [lindex $bar_vss 0] [expr {$x_ccas - 7}] [expr {$y
 # coupled 1.4 fF into gp against 0.1 fF from dp into gn. Each drops onto its
 # coupling MIM just above the plate contacts, because a via4 over them breaks
 # Magic's MIM contact width rule.
-set cin_w 5.47
+set cin_w 4.6
 set y_cin_upper 28.0
 set y_cin_lower 23.2
 set y_bridge 21.1
