@@ -18,8 +18,9 @@ voutn outn 0 dc 0 portnum 2 z0 50
 idp vss dp dc 0 ac 1m 0
 idn vss dn dc 0 ac 1m 180
 
-xlfp ct dp coil l=4.3n
-xlfn ct dn coil l=4.3n
+* the feed coils of src/cutsail.sp
+xlfp ct dp coil l=4.7n
+xlfn ct dn coil l=4.7n
 xdut dp dn ct outp outn vdd vss outnet
 
 .control
