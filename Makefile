@@ -7,7 +7,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 JOBS ?= $(shell nproc)
 ALL_CORNERS := $(CORNERS),ss_hot_passives_low,ff_cold_passives_high
 
-.PHONY: all sim test unit signoff model angle wake times crossings mismatch amam twotone compression datasheet layout layout-png clean
+.PHONY: all sim test unit signoff model angle wake times crossings mismatch amam twotone compression overdrive datasheet layout layout-png clean
 
 all: sim
 
@@ -40,13 +40,6 @@ $(MODEL_OSDI): model/cutsail.va
 	mkdir -p build/model
 	openvaf model/cutsail.va -o $@
 
-# conduction angle at the P1dB drive, both modes, every corner, extracted core
-angle: layout
-	$(SIGNOFF) sim $(CONFIG) angle --corner $(ALL_CORNERS) -j $(JOBS) --out build/angle
-	tclsh scripts/angle_record.tcl build/angle $(ALL_CORNERS) > build/angle.md
-	mv build/angle.md doc/angle.md
-	@cat doc/angle.md
-
 # func's 550 ns read against a 1.5 us run, at the slow corners
 wake: layout
 	$(SIGNOFF) sim $(CONFIG) func wake --corner ss_cold,ss_hot --out build/wake
@@ -66,6 +59,29 @@ record = $(2) > build/$(1).md; \
 	status=$$?; \
 	if [ -s build/$(1).md ]; then mv build/$(1).md doc/$(1).md; cat doc/$(1).md; fi; \
 	exit $$status
+
+# The commit a record names as its run. Changes to the records themselves
+# do not count as local changes.
+COMMIT = $(shell git rev-parse --short=12 HEAD)$(shell git diff --quiet HEAD -- . ':!doc' || echo ' with local changes')
+
+# conduction angle at the P1dB drive, both modes, extracted core
+CORNERS_ANGLE ?= $(ALL_CORNERS)
+
+angle: layout
+	@rm -rf build/angle; \
+	command="$(SIGNOFF) sim $(CONFIG) angle --corner $(CORNERS_ANGLE) -j $(JOBS) --out build/angle"; \
+	echo "$$command"; $$command; \
+	$(call record,angle,tclsh scripts/angle_record.tcl build/angle $(CORNERS_ANGLE) "$(COMMIT)")
+
+# the highest high-gain input at which no device's peak Vds passes 1.98 V,
+# beside the P1dB of the angle record, extracted core
+CORNERS_OVERDRIVE ?= $(ALL_CORNERS)
+
+overdrive: layout
+	@rm -rf build/overdrive; \
+	command="$(SIGNOFF) sim $(CONFIG) overdrive --corner $(CORNERS_OVERDRIVE) -j $(JOBS) --out build/overdrive"; \
+	echo "$$command"; $$command; \
+	$(call record,overdrive,tclsh scripts/overdrive_record.tcl build/overdrive $(CORNERS_OVERDRIVE) doc/angle.md "$(COMMIT)")
 
 # Crossings: each block's shortest bench once at every crossing, extracted core.
 # A crossing is CORNER@VDD, or a corner alone at its own supply.
@@ -115,7 +131,7 @@ compression: model layout
 	echo "$$command"; $$command; \
 	command="$(SIGNOFF) sim $(CONFIG) compression --corner tt --at pin_dbm=$(COMPRESSION_DRIVES) -j $(JOBS) --out build/compression/sweep"; \
 	echo "$$command"; $$command; \
-	$(call record,compression,tclsh scripts/compression_record.tcl build/compression $(COMPRESSION_DRIVES))
+	$(call record,compression,tclsh scripts/compression_record.tcl build/compression $(COMPRESSION_DRIVES) "$(COMMIT)")
 
 # Datasheet from the figures of the last whole signoff run, the records in
 # doc/ and an S-parameter run at tt. signoff sim exits 1 on a missed row as

@@ -11,19 +11,19 @@
 
 xdut inp inn outp outn vdd vss iref lg pd cutsail
 
-.save v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn)
+.save v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn) v(supply) i(vsupply)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 6.4p 80n 0 6.4p
-wrdata compression_hg.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn)
+wrdata compression_hg.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn) v(supply) i(vsupply)
 
 alterparam lg_from=1
 alterparam lg_to=1
 reset
 tran 6.4p 80n 0 6.4p
-wrdata compression_lg.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn)
+wrdata compression_lg.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn) v(supply) i(vsupply)
 .endc
 
 .end

@@ -143,6 +143,7 @@ proc curve::worst {values sense} {
     }
 }
 
+# The compression bench's post: a point with its supply current and PAE
 proc curve::main {arguments} {
     set usage "usage: tclsh curve.tcl point MODE FILE"
     set command [lindex $arguments 0]
@@ -152,9 +153,11 @@ proc curve::main {arguments} {
                 error $usage
             }
             lassign $arguments - mode path
-            set result [point [table::read $path]]
+            set table [table::read $path]
+            set result [point $table]
+            set result [dict merge $result [figures::efficiency $table $result]]
             set lines {}
-            foreach key {pin_dbm pout_dbm gain_db phase_deg u} {
+            foreach key {pin_dbm pout_dbm gain_db phase_deg u supply_ma pae_pct} {
                 lappend lines [figures::line ${mode}_$key [dict get $result $key]]
             }
             return $lines

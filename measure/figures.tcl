@@ -96,6 +96,18 @@ proc figures::mean_between {table name t_from t_to} {
     return [expr {$area / ($t_to - $t_from)}]
 }
 
+# Supply current, DC power and PAE of a drive run, all from the supply
+# source. The reference is fed from it too, so its current is counted.
+proc figures::efficiency {table result} {
+    set current [expr {-[mean_at_end $table i(vsupply)]}]
+    set pdc [expr {[mean_at_end $table v(supply)] * $current}]
+    if {!($pdc > 0)} {
+        error [format "no power drawn from the supply (%.4g W)" $pdc]
+    }
+    set pae [expr {100.0 * ([dict get $result pout_w] - [dict get $result pin_w]) / $pdc}]
+    return [dict create supply_ma [expr {1e3 * $current}] pdc_mw [expr {1e3 * $pdc}] pae_pct $pae]
+}
+
 proc figures::line {name value {format %.6g}} {
     return "$name = [format $format $value]"
 }
@@ -134,8 +146,7 @@ proc figures::lin {small_path drive_path pairs_path} {
         error [format "drive run at %.3f dBm, not at 4 dBm less the gain (%.3f dBm)" $pin_dbm $wanted]
     }
 
-    set supply [expr {[mean_at_end $drive v(supply)] * -[mean_at_end $drive i(vsupply)]}]
-    set pae [expr {100.0 * ([dict get $high pout_w] - [dict get $high pin_w]) / $supply}]
+    set pae [dict get [efficiency $drive $high] pae_pct]
 
     # whole drive run, start-up included
     lassign [tone::peak_abs_difference $drive [read_pairs $pairs_path]] vds pair
@@ -143,12 +154,13 @@ proc figures::lin {small_path drive_path pairs_path} {
             [format "# drive %.3f dBm, worst device %s" $pin_dbm [join $pair " to "]]]
 }
 
-# Device terminal pairs, one device a line: name, drain node, source node
-proc figures::read_pairs {path} {
+# Devices, one a line: name, drain node, source node. Returns the name and
+# the {drain source} pair of each, in the file's order.
+proc figures::read_devices {path} {
     if {[catch {open $path r} channel]} {
         error "device list $path: cannot open"
     }
-    set pairs {}
+    set devices {}
     set number 0
     foreach row [split [read $channel] \n] {
         incr number
@@ -160,13 +172,17 @@ proc figures::read_pairs {path} {
             close $channel
             error "device list $path line $number: expected a name, a drain and a source"
         }
-        lappend pairs [lrange $row 1 2]
+        lappend devices [lindex $row 0] [lrange $row 1 2]
     }
     close $channel
-    if {[llength $pairs] == 0} {
+    if {[llength $devices] == 0} {
         error "device list $path: no devices"
     }
-    return $pairs
+    return $devices
+}
+
+proc figures::read_pairs {path} {
+    return [lmap {name pair} [read_devices $path] {set pair}]
 }
 
 proc figures::h2 {path} {
@@ -186,10 +202,11 @@ proc figures::h2 {path} {
             [format "# output %.3f dBm" [dict get $result pout_dbm]]]
 }
 
-# Conduction angle: the share of a period, over the last whole periods, in
-# which the drain current is above 1 % of its peak. A fine grid of 1024
-# points a period keeps the reading within 0.4 degrees.
-proc figures::conduction {table column} {
+# Conduction angle
+# M1's drain current over the last whole periods, on a fine grid of 1024
+# points a period, which keeps a share within 0.4 degrees. Returns the
+# samples and their peak.
+proc figures::drain_window {table column} {
     variable f0
     variable periods
     set time [table::column $table time]
@@ -198,13 +215,74 @@ proc figures::conduction {table column} {
     if {!($peak > 0)} {
         error "no drain current in column $column"
     }
+    return [list $samples $peak]
+}
+
+# The share of the window, in degrees, in which the current is above a
+# fraction of its peak
+proc figures::share_angle {samples peak fraction} {
     set conducting 0
+    set threshold [expr {$fraction * $peak}]
     foreach x $samples {
-        if {$x > 0.01 * $peak} {
+        if {$x > $threshold} {
             incr conducting
         }
     }
-    return [list [expr {360.0 * $conducting / [llength $samples]}] $peak]
+    return [expr {360.0 * $conducting / [llength $samples]}]
+}
+
+# The angle the bias is sized to: the share above 1 % of the peak
+proc figures::conduction {table column} {
+    lassign [drain_window $table $column] samples peak
+    return [list [share_angle $samples $peak 0.01] $peak]
+}
+
+# A cosine clipped at the half angle a carries I1 / I0 = (a - sin a cos a) /
+# (sin a - a cos a), which falls from 2 for a narrow pulse to 1 at a = pi.
+proc figures::clipped_ratio {half} {
+    return [expr {($half - sin($half) * cos($half)) / (sin($half) - $half * cos($half))}]
+}
+
+# The whole angle in degrees of the clipped sinusoid with a given I1 / I0,
+# by bisection on the half angle. A ratio of 1 or less belongs to a current
+# that never cuts off. The search starts at a half angle of 0.05 rad, where
+# the ratio is already within 0.001 of 2.
+proc figures::clipped_angle {ratio} {
+    if {![string is double -strict $ratio] || $ratio != $ratio} {
+        error "clipped sinusoid: \"$ratio\" is not a ratio"
+    }
+    if {$ratio <= 1.0} {
+        return 360.0
+    }
+    set low 0.05
+    set high [expr {acos(-1.0)}]
+    if {$ratio >= [clipped_ratio $low]} {
+        error [format "clipped sinusoid: no pulse wider than %.1f degrees has I1/I0 = %.4f" \
+                [expr {2.0 * $low * 180.0 / $high}] $ratio]
+    }
+    for {set n 0} {$n < 60} {incr n} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[clipped_ratio $middle] > $ratio} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) * 180.0 / acos(-1.0)}]
+}
+
+# The angle three ways: above 1 % and above 5 % of the peak, and the
+# clipped sinusoid with the same ratio of fundamental to DC current
+proc figures::definitions {table column} {
+    variable periods
+    lassign [drain_window $table $column] samples peak
+    set dc [lindex [tone::harmonic $samples 0 $periods] 0]
+    set fundamental [lindex [tone::harmonic $samples 1 $periods] 0]
+    if {!($dc > 0)} {
+        error "no DC drain current in column $column"
+    }
+    return [dict create angle_deg [share_angle $samples $peak 0.01] angle_5pct_deg [share_angle $samples $peak 0.05] \
+            clipped_deg [clipped_angle [expr {$fundamental / $dc}]] peak_a $peak i1_a $fundamental i0_a $dc]
 }
 
 proc figures::angle {path column} {
@@ -420,12 +498,231 @@ proc figures::p1db {mode small_path last_path history_path column} {
     if {abs([lindex $runs end 0] - [dict get $last pin_dbm]) > 1e-3} {
         error "$mode search: the last run is not the last line of $history_path"
     }
-    lassign [conduction $table $column] angle peak
-    return [list [line ${mode}_angle_deg $angle] [line ${mode}_peak_ma [expr {1e3 * $peak}]] \
+    set angles [definitions $table $column]
+    return [list [line ${mode}_angle_deg [dict get $angles angle_deg]] \
+            [line ${mode}_angle_5pct_deg [dict get $angles angle_5pct_deg]] \
+            [line ${mode}_clipped_deg [dict get $angles clipped_deg]] \
+            [line ${mode}_i1_ma [expr {1e3 * [dict get $angles i1_a]}]] \
+            [line ${mode}_i0_ma [expr {1e3 * [dict get $angles i0_a]}]] \
+            [line ${mode}_peak_ma [expr {1e3 * [dict get $angles peak_a]}]] \
             [line ${mode}_pin_p1db_dbm [dict get $last pin_dbm]] \
             [line ${mode}_pout_p1db_dbm [dict get $last pout_dbm]] \
             [line ${mode}_gain_db [dict get $small gain_db]] \
             [line ${mode}_runs [llength $runs] %d]]
+}
+
+# Absolute maximum input
+# The highest high-gain drive at which no device's peak Vds, over the whole
+# run, passes the stress limit. From 4 dBm less the -20 dBm gain the drive
+# steps up until a run passes the limit, or until the ceiling, and the
+# bracket is then halved until it is under bracket_db. Each run is a history
+# line: the drive asked for, the output, the worst device's peak Vds, its
+# name, and its drain and source voltages at that peak.
+namespace eval figures {
+    variable stress_limit 1.98
+    variable stress_step_db 3.0
+    variable stress_ceiling_dbm 15.0
+    variable stress_bracket_db 0.1
+}
+
+proc figures::read_stress_history {path} {
+    if {[catch {open $path r} channel]} {
+        error "history $path: cannot open"
+    }
+    set runs {}
+    set number 0
+    foreach row [split [read $channel] \n] {
+        incr number
+        if {[string trim $row] eq ""} {
+            continue
+        }
+        set fields [regexp -inline -all {\S+} $row]
+        set numbers [lreplace $fields 3 3]
+        if {[llength $fields] != 6 || ![regexp {^[A-Za-z]\w*$} [lindex $fields 3]]
+                || [lsearch -not -exact [lmap x $numbers {string is double -strict $x}] 1] >= 0} {
+            close $channel
+            error "history $path line $number: expected drive, output, peak Vds, device, drain and source, got \"[string trim $row]\""
+        }
+        lappend runs $fields
+    }
+    close $channel
+    return $runs
+}
+
+# {next DRIVE}, or {bracketed SAFE} or {above SAFE} once the search is over.
+# A run is safe at the limit itself.
+proc figures::next_stress_drive {start runs} {
+    variable stress_limit
+    variable stress_step_db
+    variable stress_ceiling_dbm
+    variable stress_bracket_db
+    if {[llength $runs] == 0} {
+        return [list next $start]
+    }
+    set safe {}
+    set over {}
+    foreach run $runs {
+        lassign $run pin - vds
+        if {$vds <= $stress_limit} {
+            if {$safe eq "" || $pin > $safe} {
+                set safe $pin
+            }
+        } elseif {$over eq "" || $pin < $over} {
+            set over $pin
+        }
+    }
+
+    if {$safe ne "" && $over ne ""} {
+        if {$over <= $safe} {
+            error [format "peak Vds is over %.2f V at %.3f dBm but not at %.3f dBm" $stress_limit $over $safe]
+        }
+        if {$over - $safe < $stress_bracket_db} {
+            return [list bracketed $safe]
+        }
+        return [list next [expr {0.5 * ($safe + $over)}]]
+    }
+    if {$over ne ""} {
+        return [list next [expr {$over - $stress_step_db}]]
+    }
+    if {$safe >= $stress_ceiling_dbm} {
+        return [list above $safe]
+    }
+    return [list next [expr {min($safe + $stress_step_db, $stress_ceiling_dbm)}]]
+}
+
+# The worst device over a whole run: {vds name drain source}, with its
+# drain and source voltages at the instant of that peak
+proc figures::stress_peak {table devices} {
+    lassign [tone::peak_abs_difference $table [lmap {name pair} $devices {set pair}]] vds pair
+    foreach {name device_pair} $devices {
+        if {$device_pair eq $pair} {
+            break
+        }
+    }
+    lassign $pair drain_name source_name
+    set drain [tone::real_column $table $drain_name]
+    if {$source_name eq "0"} {
+        set source [lrepeat [llength $drain] 0.0]
+    } else {
+        set source [tone::real_column $table $source_name]
+    }
+    set worst -1.0
+    foreach d $drain s $source {
+        if {abs($d - $s) > $worst} {
+            set worst [expr {abs($d - $s)}]
+            set at [list $d $s]
+        }
+    }
+    return [list $vds $name {*}$at]
+}
+
+proc figures::stress_start {small_path} {
+    set small [powers [table::read $small_path]]
+    if {abs([dict get $small pin_dbm] + 20.0) > 0.05} {
+        error [format "small-signal run at %.3f dBm, not at -20 dBm" [dict get $small pin_dbm]]
+    }
+    return [list [expr {4.0 - [dict get $small gain_db]}] [dict get $small gain_db]]
+}
+
+# One step of the search, run by the deck after each drive run. The run
+# must sit at the drive the history asked for, within the 0.03 dB that
+# resampling costs. A step that fails writes its reason into the history
+# and a done flag into the rawfile, so the deck stops and the post fails.
+proc figures::stress_step {small_path last_path history_path devices_path raw_path} {
+    if {[catch {
+        lassign [stress_start $small_path] start
+        set runs {}
+        if {[file exists $history_path]} {
+            set runs [read_stress_history $history_path]
+        }
+        lassign [next_stress_drive $start $runs] state asked
+        if {$state ne "next"} {
+            error [format "the search was already over (%s at %.3f dBm)" $state $asked]
+        }
+        set table [table::read $last_path]
+        set last [powers $table]
+        if {abs([dict get $last pin_dbm] - $asked) > 0.03} {
+            error [format "drive run at %.3f dBm, not at the %.3f dBm asked for" [dict get $last pin_dbm] $asked]
+        }
+        lassign [stress_peak $table [read_devices $devices_path]] vds name drain source
+        set run [list [format %.6f $asked] [format %.6f [dict get $last pout_dbm]] [format %.6f $vds] $name \
+                [format %.6f $drain] [format %.6f $source]]
+        set channel [open $history_path a]
+        puts $channel [join $run " "]
+        close $channel
+
+        lappend runs $run
+        lassign [next_stress_drive $start $runs] state next
+        set emf [write_drive $raw_path $next [expr {$state eq "next" ? 0 : 1}]]
+        set message [format "# run at %.3f dBm: %s peaks at %.4f V; %s %.4f dBm, EMF %.6f V per side" \
+                $asked $name $vds $state $next $emf]
+    } message]} {
+        set channel [open $history_path a]
+        puts $channel "failed: [lindex [split $message \n] 0]"
+        close $channel
+        write_drive $raw_path -20.0 1
+        error $message
+    }
+    return [list $message]
+}
+
+# The post of the search. Every line of the history must be the drive that
+# the lines above it asked for, and the last run must be its last line. A
+# search that is not over has used its every run, and counts only with a
+# bracket, however wide.
+proc figures::overdrive {small_path last_path history_path} {
+    variable stress_limit
+    lassign [stress_start $small_path] start gain
+    set runs [read_stress_history $history_path]
+    if {[llength $runs] == 0} {
+        error "history $history_path holds no run"
+    }
+    for {set k 0} {$k < [llength $runs]} {incr k} {
+        lassign [next_stress_drive $start [lrange $runs 0 [expr {$k - 1}]]] state asked
+        if {$state ne "next"} {
+            error "history $history_path line [expr {$k + 1}]: a run after the search was over"
+        }
+        if {abs([lindex $runs $k 0] - $asked) > 1e-4} {
+            error [format "history %s line %d: a run at %.4f dBm where the search asked for %.4f dBm" \
+                    $history_path [expr {$k + 1}] [lindex $runs $k 0] $asked]
+        }
+    }
+    set last [powers [table::read $last_path]]
+    if {abs([dict get $last pin_dbm] - [lindex $runs end 0]) > 0.03} {
+        error "the last run is not the last line of $history_path"
+    }
+
+    lassign [next_stress_drive $start $runs] state
+    set safe {}
+    set over {}
+    foreach run $runs {
+        if {[lindex $run 2] <= $stress_limit} {
+            if {$safe eq "" || [lindex $run 0] > [lindex $safe 0]} {
+                set safe $run
+            }
+        } elseif {$over eq "" || [lindex $run 0] < [lindex $over 0]} {
+            set over $run
+        }
+    }
+    if {$state eq "next" && ($safe eq "" || $over eq "")} {
+        error [format "the search ended after %d runs without a bracket: %s" [llength $runs] \
+                [expr {$safe eq "" ? "every run was over the limit" : "no run was over the limit"}]]
+    }
+
+    lassign $safe pin pout vds name drain source
+    set lines [list [line pin_max_dbm $pin] [line pout_max_dbm $pout] [line vds_max_v $vds] \
+            [line drain_v $drain] [line source_v $source] [line above_ceiling [expr {$state eq "above"}] %d]]
+    if {$over ne ""} {
+        lassign $over over_pin - over_vds over_name over_drain over_source
+        lappend lines [line bracket_db [expr {$over_pin - $pin}]] [line over_pin_dbm $over_pin] \
+                [line over_vds_v $over_vds] [line over_drain_v $over_drain] [line over_source_v $over_source]
+    }
+    lappend lines [line runs [llength $runs] %d] [line gain_db $gain] \
+            "# worst device at the highest safe drive: $name"
+    if {$over ne ""} {
+        lappend lines "# worst device past the limit: $over_name"
+    }
+    return $lines
 }
 
 # Idle currents, each the mean of the last 10 ns, refused when it moved by
@@ -474,9 +771,9 @@ proc figures::drive {path target_dbm raw_path} {
 }
 
 proc figures::main {arguments} {
-    set usage "usage: tclsh figures.tcl func FILE | gain HG LG | lin SMALL DRIVE DEVICES | h2 FILE | idle ON PD | angle FILE COLUMN | drive FILE TARGET_DBM RAW | search SMALL LAST HISTORY RAW | p1db MODE SMALL LAST HISTORY COLUMN | fingers CELLS RAW"
+    set usage "usage: tclsh figures.tcl func FILE | gain HG LG | lin SMALL DRIVE DEVICES | h2 FILE | idle ON PD | angle FILE COLUMN | drive FILE TARGET_DBM RAW | search SMALL LAST HISTORY RAW | p1db MODE SMALL LAST HISTORY COLUMN | fingers CELLS RAW | stress_step SMALL LAST HISTORY DEVICES RAW | overdrive SMALL LAST HISTORY"
     set bench [lindex $arguments 0]
-    set counts {func 1 gain 2 lin 3 h2 1 idle 2 angle 2 drive 3 search 4 p1db 5 fingers 2}
+    set counts {func 1 gain 2 lin 3 h2 1 idle 2 angle 2 drive 3 search 4 p1db 5 fingers 2 stress_step 5 overdrive 3}
     if {![dict exists $counts $bench] || [llength $arguments] != [dict get $counts $bench] + 1} {
         error $usage
     }

@@ -279,6 +279,34 @@ proc datasheet::spread {table corners mode index} {
     return [list $low $low_at [dict get $pairs tt] $high $high_at]
 }
 
+# The least safe input over the corners and where, the min, typ and max
+# cells of its line, and the corners short of the aim. A corner still safe
+# at the ceiling counts as the ceiling, and is shown as above it.
+proc datasheet::overdrive_cells {overdrive corners} {
+    set pairs {}
+    set short {}
+    foreach corner $corners {
+        lappend pairs $corner [lindex [dict get $overdrive $corner] 0]
+        if {[lindex [dict get $overdrive $corner] 6] > 0} {
+            lappend short $corner
+        }
+    }
+    lassign [extremes $pairs] low low_at high high_at
+    set cells {}
+    foreach corner [list $low_at tt $high_at] {
+        lassign [dict get $overdrive $corner] pin above
+        set text [shown $pin dBm]
+        if {$above} {
+            set text "above $text"
+        }
+        if {$corner ne "tt" || [llength $cells] != 1} {
+            append text " ($corner)"
+        }
+        lappend cells $text
+    }
+    return [list $low $low_at $cells $short]
+}
+
 proc datasheet::figure_line {figure cells unit source run} {
     lassign $cells low typ high
     return "| $figure | $low | $typ | $high | $unit | $source | $run |"
@@ -343,7 +371,7 @@ proc datasheet::data_number {value} {
     return NaN
 }
 
-proc datasheet::write_data {work sparam compression angle corners} {
+proc datasheet::write_data {work sparam compression angle definitions corners} {
     variable generated
 
     set lines [list "# $generated" "# f (GHz), then Sdd21 and Sdd11 (dB), mu dd and mu cc: high gain, low gain"]
@@ -358,25 +386,31 @@ proc datasheet::write_data {work sparam compression angle corners} {
     }
     write_file [file join $work datasheet_sparam.dat] [join $lines \n]\n
 
-    set lines [list "# $generated" "# drive (dBm); extracted output (dBm), gain (dB), phase change (deg); the same for the model" \
-            "# high gain, then low gain"]
+    set lines [list "# $generated" "# drive (dBm); extracted output (dBm), gain (dB), phase change (deg); the same for the model;" \
+            "# extracted supply current (mA) and PAE (%); high gain, then low gain"]
     foreach mode {HG LG} {
         set rows [dict get $compression curve $mode]
-        lassign [lindex $rows 0] - - - first_phase - - first_model_phase
+        lassign [lindex $rows 0] - - - first_phase - - - - first_model_phase
         foreach row $rows {
-            lassign $row drive out gain phase model_out model_gain model_phase
+            lassign $row drive out gain phase supply pae model_out model_gain model_phase
             lappend lines [join [lmap value [list $drive $out $gain [phase_change $phase $first_phase] \
-                    $model_out $model_gain [phase_change $model_phase $first_model_phase]] {data_number $value}]]
+                    $model_out $model_gain [phase_change $model_phase $first_model_phase] $supply $pae] {data_number $value}]]
         }
         lappend lines "" ""
     }
     write_file [file join $work datasheet_compression.dat] [join [lrange $lines 0 end-2] \n]\n
 
-    set lines [list "# $generated" "# corner number, corner, angle (deg) in high and low gain"]
+    set lines [list "# $generated" "# corner number, corner, angle (deg) in high and low gain: above 1 % of the peak," \
+            "# above 5 % of the peak, and the clipped sinusoid of equal I1/I0"]
     set n 0
     foreach corner $corners {
-        lappend lines [format "%d %s %s %s" $n $corner \
-                [data_number [lindex [dict get $angle $corner HG] 3]] [data_number [lindex [dict get $angle $corner LG] 3]]]
+        set values [list [lindex [dict get $angle $corner HG] 3] [lindex [dict get $angle $corner LG] 3]]
+        foreach index {1 2} {
+            foreach mode {HG LG} {
+                lappend values [lindex [dict get $definitions $corner $mode] $index]
+            }
+        }
+        lappend lines "$n $corner [join [lmap value $values {data_number $value}]]"
         incr n
     }
     write_file [file join $work datasheet_angle.dat] [join $lines \n]\n
@@ -468,17 +502,40 @@ plot $compression index 0 using 1:$column with points linestyle 5 title \"extrac
     }
 
     append text "
+# PAE and output power
+[png_output $doc pae]
+reset
+$styles
+set key top left
+set xlabel \"drive (dBm)\"
+set ylabel \"output (dBm)\"
+set y2label \"PAE (%)\"
+set ytics nomirror
+set y2tics
+set y2range \[0:*\]
+set offsets graph 0.03, graph 0.03, graph 0.05, graph 0.05
+plot $compression index 0 using 1:2 with linespoints linestyle 5 title \"output, high gain\", \\
+    $compression index 1 using 1:2 with linespoints linestyle 6 title \"output, low gain\", \\
+    $compression index 0 using 1:9 axes x1y2 with lines linestyle 3 title \"PAE, high gain\", \\
+    $compression index 1 using 1:9 axes x1y2 with lines linestyle 4 title \"PAE, low gain\"
+"
+
+    append text "
 # conduction angle
 [png_output $doc angle]
 reset
 $styles
-set key top left
+set key above maxrows 2 width -2
 set ylabel \"conduction angle at P1dB (deg)\"
 set xtics rotate by 30 right
 set bmargin 8
 set offsets 0.5, 0.5, 10, 10
-plot $angle using 1:3:xticlabels(2) with linespoints linestyle 1 pointtype 7 title \"high gain\", \\
-    $angle using 1:4 with linespoints linestyle 2 pointtype 7 title \"low gain\"
+plot $angle using 1:3:xticlabels(2) with linespoints linestyle 1 pointtype 7 title \"above 1 %, high gain\", \\
+    $angle using 1:4 with linespoints linestyle 2 pointtype 7 title \"above 1 %, low gain\", \\
+    $angle using 1:5 with linespoints linestyle 3 pointtype 6 title \"above 5 %, high gain\", \\
+    $angle using 1:6 with linespoints linestyle 4 pointtype 6 title \"above 5 %, low gain\", \\
+    $angle using 1:7 with linespoints linestyle 1 dashtype 3 pointtype 4 title \"clipped sinusoid, high gain\", \\
+    $angle using 1:8 with linespoints linestyle 2 dashtype 3 pointtype 4 title \"clipped sinusoid, low gain\"
 "
     write_file [file join $work datasheet.gp] $text
 }
@@ -520,8 +577,10 @@ proc datasheet::write_markdown {path inputs} {
     foreach target [dict keys $records] {
         set record [dict get $records $target]
         set run_name($target) "`make $target`"
-        if {[dict get $record date] ne ""} {
-            append run_name($target) ", [dict get $record date]"
+        foreach key {date commit} prefix {", " ", commit "} {
+            if {[dict get $record $key] ne ""} {
+                append run_name($target) $prefix [dict get $record $key]
+            }
         }
     }
 
@@ -538,13 +597,24 @@ proc datasheet::write_markdown {path inputs} {
     foreach {index figure unit} {
         1 "input P1dB" dBm
         2 "output P1dB" dBm
-        3 "conduction angle of M1 at P1dB" deg
+        3 "conduction angle of M1 at P1dB, share above 1 % of peak" deg
         4 "peak drain current of M1 at P1dB" mA
     } {
         foreach {mode label} {HG "high gain" LG "low gain"} {
             lappend other_lines [spread_line "$figure, $label" $angle $corner_names $mode $index $unit extracted $run_name(angle)]
         }
     }
+    foreach {index figure} {
+        1 "conduction angle of M1 at P1dB, share above 5 % of peak"
+        2 "conduction angle of M1 at P1dB, clipped sinusoid of equal I1/I0"
+    } {
+        foreach {mode label} {HG "high gain" LG "low gain"} {
+            lappend other_lines [spread_line "$figure, $label" $definitions $corner_names $mode $index deg extracted $run_name(angle)]
+        }
+    }
+    lassign [overdrive_cells $overdrive $corner_names] least least_at rating_cells short
+    lappend other_lines [figure_line "highest input with every peak Vds at most 1.98 V, high gain" $rating_cells \
+            dBm extracted $run_name(overdrive)]
     foreach {index figure} {0 "input P1dB" 1 "output P1dB"} {
         foreach {mode label} {HG "high gain" LG "low gain"} {
             lappend other_lines [spread_line "$figure, $label" $amam $corner_names $mode $index dBm model $run_name(amam)]
@@ -585,6 +655,7 @@ proc datasheet::write_markdown {path inputs} {
     lappend run_lines "| $run_name(sparam) | `signoff sim signoff/cutsail.toml sparam --corner tt`, by `make datasheet` ([dict get $sparam corner]) | $sparam_source |"
     foreach {key record netlist} [list \
             angle [dict get $records angle] extracted \
+            overdrive [dict get $records overdrive] extracted \
             amam [dict get $records amam] "model, fitted to the extracted core at each corner" \
             compression [dict get $records compression] "extracted and the model fitted at tt" \
             twotone [dict get $records twotone] "model fitted at tt" \
@@ -604,6 +675,16 @@ proc datasheet::write_markdown {path inputs} {
     set sparam_run $run_name(sparam)
     set compression_run $run_name(compression)
     set angle_run $run_name(angle)
+    set overdrive_run $run_name(overdrive)
+    set rating [shown $least dBm]
+    if {[lindex [dict get $overdrive $least_at] 1]} {
+        set rating "above $rating"
+    }
+    if {[llength $short] == 0} {
+        set aim_text "Every corner meets the aim."
+    } else {
+        set aim_text "[join $short {, }] [expr {[llength $short] == 1 ? {falls} : {fall}}] short of it, and the record says why."
+    }
     foreach mode {HG LG} {
         lassign [dict get $compression p1db $mode] extracted - model
         set p1db_extracted($mode) [shown $extracted dBm]
@@ -669,6 +750,14 @@ The sign-off holds the specification at these $corner_count corners, where tt is
 |---|---|---|---|---|
 $corner_table
 
+## Absolute maximum ratings
+
+| parameter | rating | unit | condition | source | run |
+|---|---|---|---|---|---|
+| RF input, available power from the 100 ohm source, high gain | $rating ($least_at) | dBm | every device's peak drain-source voltage at most 1.98 V | extracted | $overdrive_run |
+
+An OFDM envelope peaks well above its average drive, so the RF input is rated where the first device reaches the specification's stress limit, at the corner where that comes first. The rating is the least over the $corner_count corners of the absolute-maximum record, which aims for at least 3 dB past each corner's high-gain input P1dB. $aim_text
+
 ## Figures
 
 This table holds every row of the specification, read from the figures that signoff wrote in the sign-off run. Min and max are taken over the corners that a row is held at, with the corner in parentheses, and typ is the tt value. A row held at one corner gives one value, and the mismatch row gives the mean and the worst of its samples.
@@ -715,11 +804,17 @@ The change in the output's phase lead on the source from its value at the lowest
 
 The gain against the drive at tt. In high gain the input P1dB is $p1db_extracted(HG) dBm extracted and $p1db_model(HG) dBm in the model, in low gain $p1db_extracted(LG) dBm and $p1db_model(LG) dBm. Source: extracted and model. Run: $compression_run.
 
+### PAE and output power
+
+![PAE and output power against drive](datasheet_pae.png)
+
+Output power (left axis) and PAE (right axis) against the drive at tt, from the whole circuit. The PAE is (Pout - Pin) / Pdc, with Pdc drawn from the supply source, reference and replica included. Source: extracted. Run: $compression_run.
+
 ### Conduction angle
 
 ![conduction angle at every corner](datasheet_angle.png)
 
-The share of the period in which M1 (p side) conducts at each mode's P1dB drive, at every corner. The replica sets it for 240 degrees in high gain, and low gain conducts for less. Source: extracted. Run: $angle_run.
+M1's conduction angle at each mode's P1dB drive, at every corner, three ways. The solid lines are the share of the period in which M1 (p side) carries more than 1 % of its peak current, the definition the bias is sized to: the replica sets it for 240 degrees in high gain, and low gain conducts for less. The dashed lines are the share above 5 % of the peak, and the dotted lines the ideal clipped sinusoid with the same ratio of fundamental to DC current. Every other angle in this datasheet is the 1 % share. Source: extracted. Run: $angle_run.
 
 ### Layout
 
@@ -798,10 +893,12 @@ proc datasheet::main {arguments} {
 
     # records
     set records {}
-    foreach target {angle amam compression twotone mismatch} {
+    foreach target {angle amam compression twotone mismatch overdrive} {
         dict set records $target [read_record [file join [dict get $options --records] $target.md] $target]
     }
     set angle [read_angle [dict get $records angle] $corners]
+    set definitions [read_definitions [dict get $records angle] $corners]
+    set overdrive [read_overdrive [dict get $records overdrive] $corners]
     set amam [read_amam [dict get $records amam] $corners]
     set compression [read_compression [dict get $records compression]]
     set twotone [read_twotone [dict get $records twotone]]
@@ -823,11 +920,11 @@ proc datasheet::main {arguments} {
 
     set work [dict get $options --work]
     file mkdir $work
-    write_data $work $sparam $compression $angle $corners
+    write_data $work $sparam $compression $angle $definitions $corners
     write_plots $work [dict get $options --doc] [lsort -unique -real $mu_limits]
     write_markdown [dict get $options --markdown] [dict create config $config summaries $summaries \
-            run [dict get $options --run] records $records angle $angle amam $amam compression $compression \
-            twotone $twotone mismatch $mismatch sparam $sparam]
+            run [dict get $options --run] records $records angle $angle definitions $definitions amam $amam \
+            compression $compression twotone $twotone mismatch $mismatch sparam $sparam overdrive $overdrive]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -283,18 +283,39 @@ proc datasheet::read_record {path target} {
 
     set named {}
     set date ""
+    set commit ""
     foreach paragraph $paragraphs {
         foreach {match name} [regexp -all -inline {`make (\w[\w-]*)`} $paragraph] {
             lappend named $name
         }
         if {$date eq "" && [string first "`make $target`" $paragraph] >= 0} {
             regexp {\m(\d{4}-\d{2}-\d{2})\M} $paragraph -> date
+            regexp {\mcommit ([0-9a-f]{7,40})\M} $paragraph -> commit
         }
     }
     if {[llength $named] > 0 && $target ni $named} {
         error "$path was written by `make [lindex $named 0]`, not by `make $target`"
     }
-    return [dict create path $path title $title target $target date $date text $text]
+    return [dict create path $path title $title target $target date $date commit $commit text $text]
+}
+
+# The sentence of a record that names its run: the commit and the corners.
+# Corners short of the configuration's make a partial record, which says so.
+proc datasheet::run_scope {commit corners config_path} {
+    if {![regexp {^[0-9a-f]{7,40}( with local changes)?$} $commit]} {
+        error "the run must be named by its commit, got \"$commit\""
+    }
+    set all [dict keys [dict get [read_config $config_path] corners]]
+    foreach corner $corners {
+        if {$corner ni $all} {
+            error "$corner is not a corner of $config_path"
+        }
+    }
+    set missing [lmap corner $all {expr {$corner in $corners ? [continue] : $corner}}]
+    if {[llength $missing] == 0} {
+        return "at commit $commit, at every corner of the configuration ([join $corners {, }])."
+    }
+    return "at commit $commit, at [join $corners {, }] only. This is a partial record: [join $missing {, }] [expr {[llength $missing] == 1 ? {was} : {were}}] not run."
 }
 
 # Rows of the table under a header row, each {line cells}. The header must
@@ -402,7 +423,9 @@ proc datasheet::corner_table {record header corners} {
 
 namespace eval datasheet {
     variable angle_header {| corner | mode | gain at -20 dBm (dB) | input P1dB (dBm) | output P1dB (dBm) | angle (deg) | peak current (mA) | runs |}
-    variable curve_header {| mode | drive (dBm) | extracted output (dBm) | extracted gain (dB) | extracted phase (deg) | model output (dBm) | model gain (dB) | model phase (deg) |}
+    variable curve_header {| mode | drive (dBm) | extracted output (dBm) | extracted gain (dB) | extracted phase (deg) | supply current (mA) | PAE (%) | model output (dBm) | model gain (dB) | model phase (deg) |}
+    variable definitions_header {| corner | mode | above 1 % of peak (deg) | above 5 % of peak (deg) | clipped sinusoid of equal I1/I0 (deg) | fundamental I1 (mA) | DC I0 (mA) |}
+    variable overdrive_header {| corner | highest safe input (dBm) | output there (dBm) | worst device | its peak Vds (V) | high-gain input P1dB (dBm) | past P1dB (dB) | 3 dB aim | runs |}
     variable p1db_header {| mode | extracted input P1dB (dBm) | extracted output P1dB (dBm) | model input P1dB (dBm) | model output P1dB (dBm) |}
     variable amam_header {| corner | mode | model input P1dB (dBm) | model output P1dB (dBm) | extracted input P1dB (dBm) | extracted output P1dB (dBm) |}
     variable twotone_header {| mode | drive per tone (dBm) | output per tone (dBm) | IM3 (dBc) | OIP3 (dBm) |}
@@ -415,16 +438,60 @@ proc datasheet::read_angle {record corners} {
     return [corner_table $record $angle_header $corners]
 }
 
+# corner -> mode -> {share_1pct share_5pct clipped i1 i0}
+proc datasheet::read_definitions {record corners} {
+    variable definitions_header
+    return [corner_table $record $definitions_header $corners]
+}
+
+# corner -> {pin above pout vds p1db margin short}, for every corner. A
+# corner under the limit at the ceiling gives the ceiling as pin, with above
+# set; short is how far it falls short of the aim, 0 where it meets it.
+proc datasheet::read_overdrive {record corners} {
+    variable overdrive_header
+    set path [dict get $record path]
+    set result {}
+    foreach item [table $record $overdrive_header] {
+        lassign $item line row
+        lassign $row corner pin pout device vds p1db margin aim
+        if {$corner ni $corners} {
+            error "$path line $line: \"$corner\" is not a corner of the configuration"
+        }
+        if {[dict exists $result $corner]} {
+            error "$path line $line: $corner is given twice"
+        }
+        set above [regsub {^above } $pin {} pin]
+        regsub {^over } $margin {} margin
+        foreach {name cell} [list "highest safe input" $pin "output there" $pout "its peak Vds" $vds \
+                "high-gain input P1dB" $p1db "past P1dB" $margin] {
+            if {![number $cell]} {
+                error "$path line $line: \"$name\" of $corner is \"$cell\", not a number"
+            }
+        }
+        if {$aim eq "met"} {
+            set short 0
+        } elseif {![regexp {^\*\*short by (\S+) dB\*\*$} $aim -> short] || ![number $short]} {
+            error "$path line $line: the aim of $corner is \"$aim\", neither met nor short"
+        }
+        dict set result $corner [list $pin $above $pout $vds $p1db $margin $short]
+    }
+    set missing [lmap corner $corners {expr {[dict exists $result $corner] ? [continue] : $corner}}]
+    if {[llength $missing] > 0} {
+        error "$path has no row for [join $missing {, }]"
+    }
+    return $result
+}
+
 # corner -> mode -> {model_pin model_pout extracted_pin extracted_pout}
 proc datasheet::read_amam {record corners} {
     variable amam_header
     return [corner_table $record $amam_header $corners]
 }
 
-# curve: mode -> {drive out gain phase model_out model_gain model_phase ...}
-# in rising drive; p1db: mode -> {pin pout model_pin model_pout}. The record
-# gives no model past its highest fit drive, and those model cells come back
-# empty.
+# curve: mode -> {drive out gain phase supply pae model_out model_gain
+# model_phase ...} in rising drive; p1db: mode -> {pin pout model_pin
+# model_pout}. The record gives no model past its highest fit drive, and
+# those model cells come back empty.
 proc datasheet::read_compression {record} {
     variable curve_header
     variable p1db_header
@@ -433,8 +500,8 @@ proc datasheet::read_compression {record} {
     foreach item [table $record $curve_header] {
         lassign $item line row
         set mode [mode_of $path $line [lindex $row 0]]
-        if {[lrange $row 5 end] eq {{past the fit} {} {}}} {
-            set numbers [concat [numbers $path $line [lrange $row 0 4] $curve_header 1] {{} {} {}}]
+        if {[lrange $row 7 end] eq {{past the fit} {} {}}} {
+            set numbers [concat [numbers $path $line [lrange $row 0 6] $curve_header 1] {{} {} {}}]
         } else {
             set numbers [numbers $path $line $row $curve_header 1]
         }

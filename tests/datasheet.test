@@ -260,16 +260,29 @@ test compression-order {the curve comes back in rising drive} -body {
 test compression-past-fit {no model past its fit, and no phase change there} -body {
     set compression [datasheet::read_compression [datasheet::read_record [file join $inputs compression.md] compression]]
     set last [lindex [dict get $compression curve HG] end]
-    list $last [datasheet::phase_change [lindex $last 6] 175.0]
-} -result {{4 16.00 12.00 -160.0 {} {} {}} {}}
+    list $last [datasheet::phase_change [lindex $last 8] 175.0]
+} -result {{4 16.00 12.00 -160.0 25.00 12.00 {} {} {}} {}}
+
+test compression-pae {supply current and PAE come with every drive} -body {
+    set compression [datasheet::read_compression [datasheet::read_record [file join $inputs compression.md] compression]]
+    lmap row [dict get $compression curve LG] {lrange $row 4 5}
+} -result {{8.00 0.01} {8.10 0.05} {9.00 0.50} {18.00 9.00}}
+
+test compression-no-pae {a record without the PAE columns fails} -body {
+    set folder [scratch compression_old]
+    set path [file join $folder inputs compression.md]
+    edit_line $path "| mode | drive (dBm) | extracted output (dBm) | extracted gain (dB) | extracted phase (deg) | supply current (mA) | PAE (%) | model output (dBm) | model gain (dB) | model phase (deg) |" \
+            [list "| mode | drive (dBm) | extracted output (dBm) | extracted gain (dB) | extracted phase (deg) | model output (dBm) | model gain (dB) | model phase (deg) |"]
+    datasheet::read_compression [datasheet::read_record $path compression]
+} -returnCodes error -match glob -result {*compression.md has no table with the header "| mode | drive (dBm) |*| PAE (%) |*"}
 
 test compression-failed {a failed run of the sweep fails} -body {
     set folder [scratch compression_failed]
     set path [file join $folder inputs compression.md]
-    edit_line $path "| LG | -20 | -3.00 | 17.00 | 5.0 | -3.00 | 17.00 | 6.0 |" \
-            [list "| LG | -20 | failed | failed | failed | -3.00 | 17.00 | 6.0 |"]
+    edit_line $path "| LG | -20 | -3.00 | 17.00 | 5.0 | 8.10 | 0.05 | -3.00 | 17.00 | 6.0 |" \
+            [list "| LG | -20 | failed | failed | failed | failed | failed | -3.00 | 17.00 | 6.0 |"]
     datasheet::read_compression [datasheet::read_record $path compression]
-} -returnCodes error -match glob -result {*compression.md line 16: "extracted output (dBm)" is "failed", not a number}
+} -returnCodes error -match glob -result {*compression.md line 17: "extracted output (dBm)" is "failed", not a number}
 
 test compression-one-drive {a mode of one drive fails} -body {
     set folder [scratch compression_drive]
@@ -280,6 +293,65 @@ test compression-one-drive {a mode of one drive fails} -body {
     }
     datasheet::read_compression [datasheet::read_record $path compression]
 } -returnCodes error -match glob -result {*compression.md: the curve holds fewer than two drives in LG}
+
+test definitions-read {the angle's other definitions} -body {
+    set definitions [datasheet::read_definitions [datasheet::read_record [file join $inputs angle.md] angle] $corners]
+    list [dict get $definitions tt HG] [datasheet::spread $definitions $corners LG 2]
+} -result {{200.0 180.0 190.0 8.00 6.00} {160.0 ff_cold_passives_high 180.0 190.0 ff_hot}}
+
+test definitions-missing {an angle record without the definitions fails} -body {
+    set path [makeFile "# Angle\n\n$datasheet::angle_header\n|---|---|---|---|---|---|---|---|\n| tt | HG | 20.00 | -10.00 | 9.00 | 200.0 | 10.00 | 1 |" angle_only.md]
+    datasheet::read_definitions [datasheet::read_record $path angle] tt
+} -returnCodes error -match glob -result {*angle_only.md has no table with the header "| corner | mode | above 1 % of peak (deg) |*}
+
+# Absolute maximum input
+
+test overdrive-read {each corner's safe input, above the ceiling where it is, and the aim} -body {
+    set overdrive [datasheet::read_overdrive [datasheet::read_record [file join $inputs overdrive.md] overdrive] $corners]
+    list [dict get $overdrive tt] [dict get $overdrive ss_hot] [dict get $overdrive ff_cold]
+} -result {{15 1 9.14 1.766 -10.00 25.00 0} {-6.50 0 4.10 1.975 -8.00 1.50 1.50} {-8.00 0 8.20 1.970 -12.00 4.00 0}}
+
+test overdrive-least {the least over the corners, its cells and the corners short of the aim} -body {
+    set overdrive [datasheet::read_overdrive [datasheet::read_record [file join $inputs overdrive.md] overdrive] $corners]
+    datasheet::overdrive_cells $overdrive $corners
+} -result {-8.00 ff_cold {{-8.00 (ff_cold)} {above 15.00} {above 15.00 (tt)}} ss_hot}
+
+test overdrive-all-above {every corner above the ceiling rates the input above it} -body {
+    set overdrive {}
+    foreach corner $corners {
+        dict set overdrive $corner {15 1 9 1.7 -10 25 0}
+    }
+    lrange [datasheet::overdrive_cells $overdrive $corners] 0 2
+} -result {15 tt {{above 15.00 (tt)} {above 15.00} {above 15.00 (tt)}}}
+
+test overdrive-partial {a record without every corner fails} -body {
+    set folder [scratch overdrive_partial]
+    set path [file join $folder inputs overdrive.md]
+    edit_line $path "| ff_hot | -4.00 | 8.50 | M2 (n side) | 1.978 | -11.00 | 7.00 | met | 10 |" {}
+    datasheet::read_overdrive [datasheet::read_record $path overdrive] $corners
+} -returnCodes error -match glob -result {*overdrive.md has no row for ff_hot}
+
+test overdrive-failed {a failed corner fails} -body {
+    set folder [scratch overdrive_failed]
+    set path [file join $folder inputs overdrive.md]
+    edit_line $path "| ff_hot | -4.00 | 8.50 | M2 (n side) | 1.978 | -11.00 | 7.00 | met | 10 |" \
+            [list "| ff_hot | failed | failed | failed | failed | | | failed | |"]
+    datasheet::read_overdrive [datasheet::read_record $path overdrive] $corners
+} -returnCodes error -match glob -result {*overdrive.md line 14: "highest safe input" of ff_hot is "failed", not a number}
+
+test overdrive-aim {an aim cell that is neither met nor short fails} -body {
+    set folder [scratch overdrive_aim]
+    set path [file join $folder inputs overdrive.md]
+    edit_line $path "| ff_hot | -4.00 | 8.50 | M2 (n side) | 1.978 | -11.00 | 7.00 | met | 10 |" \
+            [list "| ff_hot | -4.00 | 8.50 | M2 (n side) | 1.978 | -11.00 | 7.00 | short | 10 |"]
+    datasheet::read_overdrive [datasheet::read_record $path overdrive] $corners
+} -returnCodes error -match glob -result {*overdrive.md line 14: the aim of ff_hot is "short", neither met nor short}
+
+test overdrive-commit {the commit of the run is read with its date} -body {
+    set path [makeFile "# Title\n\nGenerated by `make overdrive` on 2026-01-02 from the run at commit 0123456789ab, at tt only.\n" dated_commit.md]
+    set record [datasheet::read_record $path overdrive]
+    list [dict get $record date] [dict get $record commit]
+} -result {2026-01-02 0123456789ab}
 
 test twotone-lowest {the lowest drive of each mode, in either order} -body {
     datasheet::read_twotone [datasheet::read_record [file join $inputs twotone.md] twotone]
@@ -318,12 +390,19 @@ test whole-run {the inputs give the datasheet and the plot files} -body {
     set outputs [lmap {match name} [regexp -all -inline {set output "[^"]*/datasheet_(\w+)\.png"} $plot] {set name}]
     list $status $err [string match "<!-- Generated by*" $text] \
             [table_line $text hg_gain] [table_line $text second_harmonic] \
-            [table_line $text "IM3 at -30 dBm a tone, high gain"] $outputs
+            [table_line $text "IM3 at -30 dBm a tone, high gain"] \
+            [table_line $text "RF input, available power from the 100 ohm source, high gain"] \
+            [table_line $text "highest input with every peak Vds at most 1.98 V, high gain"] \
+            [table_line $text "conduction angle of M1 at P1dB, share above 5 % of peak, high gain"] \
+            [regexp {ss_hot falls short of it} $text] $outputs
 } -result [list 0 {} 1 \
         {| hg_gain | high-gain transducer gain at 2.45 GHz, -20 dBm input | 15.00 (ss_hot) | 20.00 | 25.00 (ff_cold) | dB | at least 8 dB | met | extracted | sign-off |} \
         {| second_harmonic | differential second harmonic at 0 dBm output, every mismatch sample, 30 samples at tt |  | -60.00 (mean) | -40.00 (worst, sample 7) | dBc | at most -30 dBc | met | extracted | sign-off |} \
         {| IM3 at -30 dBm a tone, high gain |  | -60.00 |  | dBc | model | `make twotone` |} \
-        {sparam mu amam ampm compression angle}]
+        {| RF input, available power from the 100 ohm source, high gain | -8.00 (ff_cold) | dBm | every device's peak drain-source voltage at most 1.98 V | extracted | `make overdrive`, commit 0123456789ab |} \
+        {| highest input with every peak Vds at most 1.98 V, high gain | -8.00 (ff_cold) | above 15.00 | above 15.00 (tt) | dBm | extracted | `make overdrive`, commit 0123456789ab |} \
+        {| conduction angle of M1 at P1dB, share above 5 % of peak, high gain | 170.0 (ff_cold_passives_high) | 180.0 | 200.0 (ff_hot) | deg | extracted | `make angle` |} \
+        1 {sparam mu amam ampm compression pae angle}]
 
 test whole-data {the plot data hold every point} -body {
     set folder [scratch data]
@@ -333,6 +412,22 @@ test whole-data {the plot data hold every point} -body {
         llength [lsearch -all -inline -not -regexp $lines {^(#|$)}]
     }
 } -result {5 9 7}
+
+test whole-pae-data {the compression data carry the supply current and PAE} -body {
+    set folder [scratch pae_data]
+    run_datasheet {*}[options_of $folder]
+    set lines [split [string trim [read_scratch [file join $folder work datasheet_compression.dat]]] \n]
+    set rows [lsearch -all -inline -not -regexp $lines {^(#|$)}]
+    list [lrange [lindex $rows 0] 7 8] [lrange [lindex $rows 4] 4 8]
+} -result {{10 0.01} {NaN NaN NaN 25 12}}
+
+test whole-missing-overdrive {a missing absolute-maximum record fails} -body {
+    set folder [scratch no_overdrive]
+    file delete [file join $folder inputs overdrive.md]
+    lassign [run_datasheet {*}[options_of $folder]] status out err
+    list $status [string match "datasheet: no file at *overdrive.md" $err] \
+            [file exists [file join $folder doc datasheet.md]]
+} -result {1 1 0}
 
 test whole-missing-record {a missing record fails} -body {
     set folder [scratch no_record]

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $::root measure table.tcl]
 
 proc run_record {script args} {
     close [file tempfile error_path]
@@ -71,11 +72,93 @@ test amam-1.4 {a corner missing from the angle record is written down as failed}
 # Compression and two-tone records
 
 test compression-1.1 {no fitted model at tt is refused} -body {
-    lassign [run_record compression_record.tcl [makeDirectory compression_empty] -30,-29] status out err
+    lassign [run_record compression_record.tcl [makeDirectory compression_empty] -30,-29 0123456789ab] status out err
     list $status [string match "compression record: no fitted model at *" $err]
 } -cleanup {
     removeDirectory compression_empty
 } -result {1 1}
+
+# A sweep of two drives: the circuit at 11.7 dB and 12 mA from 1.8 V at
+# -20 dBm, at 8 dB and 20 mA at 0 dBm. At -20 dBm the output is 0.14791 mW
+# for 0.01 mW in, so the PAE is 0.13791 / 21.6 = 0.638 %; at 0 dBm it is
+# (6.3096 - 1) / 36 = 14.749 %, which resampling reads about 0.2 % low, as
+# it does both powers. The supply current carries a ripple at
+# twice the carrier that the mean over whole periods sheds. The model fits
+# no further than -10 dBm, so 0 dBm is past its fit.
+set pi [expr {acos(-1.0)}]
+set w [expr {2 * $pi * 2.45e9}]
+set grid [uneven_grid 12e-9 6.4e-12]
+
+proc sweep_run {folder dbm gain_db current} {
+    set emf [expr {sqrt(0.2 * pow(10, $dbm / 10.0))}]
+    set out [expr {$emf * pow(10, $gain_db / 20.0) / 2}]
+    set columns [list \
+            v(inp) "$emf * cos(\$::w * \$t)" \
+            v(inn) "-$emf * cos(\$::w * \$t)" \
+            i(vinp) 0.0 \
+            i(vinn) 0.0 \
+            v(outp) "$out * cos(\$::w * \$t + 0.5)" \
+            v(outn) "-$out * cos(\$::w * \$t + 0.5)" \
+            v(supply) 1.8 \
+            i(vsupply) "-$current - 0.003 * cos(2 * \$::w * \$t)"]
+    set run [file join $folder sweep spec compression tt_pin_dbm_$dbm]
+    foreach mode {hg lg} {
+        write_run compression_$mode.txt [run_table $::grid $columns] $run
+    }
+}
+
+proc compression_case {name} {
+    set folder [makeDirectory $name]
+    set model [file join $folder model spec model tt]
+    file mkdir $model
+    set channel [open [file join $model envelope.model] w]
+    puts $channel ".model envelope cutsail\n+ vdd=1.8\n+ hg_a0=1.45 lg_a0=1.1"
+    close $channel
+    set channel [open [file join $model fit_drives.txt] w]
+    puts $channel "hg -30.000 -10.000\nlg -30.000 -10.000"
+    close $channel
+    sweep_run $folder -20 11.7 0.012
+    sweep_run $folder 0 8.0 0.020
+    return $folder
+}
+
+proc sweep_row {text mode dbm} {
+    foreach line [split $text \n] {
+        if {[string match "| $mode | $dbm |*" $line]} {
+            return [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        }
+    }
+    return "no row for $mode at $dbm"
+}
+
+test compression-2.1 {supply current and PAE at each drive, beside the model} -body {
+    set folder [compression_case compression_case]
+    lassign [run_record compression_record.tcl $folder -20,0 0123456789ab] status out err
+    set low [sweep_row $out HG -20.0]
+    set high [sweep_row $out LG 0.0]
+    list $status [lindex $low 5] [near [lindex $low 6] 0.638 0.01] [near [lindex $low 7] -7.406 0.03] \
+            [lindex $high 5] [near [lindex $high 6] 14.749 0.05] [lrange $high 7 9] \
+            [expr {[string first "| extracted phase (deg) | supply current (mA) | PAE (%) | model output (dBm) |" $out] >= 0}] \
+            [regexp {at commit 0123456789ab, at tt only} $out]
+} -cleanup {
+    removeDirectory compression_case
+} -result {0 12.000 ok ok 20.000 ok {{past the fit} {} {}} 1 1}
+
+test compression-2.2 {a sweep run without the supply is written as failed} -body {
+    set folder [compression_case compression_no_supply]
+    set path [file join $folder sweep spec compression tt_pin_dbm_0 compression_hg.txt]
+    write_run compression_hg.txt [dict remove [table::read $path] i(vsupply)] [file dirname $path]
+    lassign [run_record compression_record.tcl $folder -20,0 0123456789ab] status out err
+    list $status [lrange [sweep_row $out HG 0.0] 2 6] [string match {*extracted HG at 0 dBm: no column "i(vsupply)"*} $out]
+} -cleanup {
+    removeDirectory compression_no_supply
+} -result {1 {failed failed failed failed failed} 1}
+
+test compression-2.3 {a run without a commit writes nothing} -body {
+    run_record compression_record.tcl [makeDirectory compression_commit] -20 ""
+} -cleanup {
+    removeDirectory compression_commit
+} -result {1 {} {compression record: the run must be named by its commit, got ""}}
 
 test twotone-1.1 {no fitted model at tt is refused} -body {
     lassign [run_record twotone_record.tcl [makeDirectory twotone_empty]] status out err
@@ -85,7 +168,7 @@ test twotone-1.1 {no fitted model at tt is refused} -body {
 } -result {1 1}
 
 test usage-1.1 {each record refuses a wrong argument count} -body {
-    list [lindex [run_record amam_record.tcl a b] 0] [lindex [run_record compression_record.tcl a] 0] \
+    list [lindex [run_record amam_record.tcl a b] 0] [lindex [run_record compression_record.tcl a b] 0] \
             [lindex [run_record twotone_record.tcl] 0]
 } -result {2 2 2}
 

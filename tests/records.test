@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $::root scripts mismatch_record.tcl]
+source [file join $::root scripts datasheet_inputs.tcl]
 
 set records [case records]
 set limits_path [file join $::root signoff cutsail.limits.toml]
@@ -289,5 +290,111 @@ test mismatch-no-switch {a sample without mismatch fails} -body {
 test mismatch-count {the sample count must be a number} -body {
     run_record mismatch_record.tcl [file join $records mismatch] three $limits_path
 } -result {1 {} {mismatch_record: the sample count must be a whole number of at least 2, got "three"}}
+
+# Conduction-angle record
+
+test angle-1.1 {the angle's three definitions beside the P1dB table} -body {
+    lassign [run_record angle_record.tcl [file join $records angle] tt 0123456789ab] status out err
+    list $status [record_row $out "tt | HG | 12.57"] [record_row $out "tt | HG | 240.3"] [record_row $out "tt | LG | 217.5"] \
+            [regexp {at commit 0123456789ab, at tt only. This is a partial record} $out]
+} -result [list 0 {| tt | HG | 12.57 | -4.38 | 7.20 | 240.3 | 14.58 | 3 |} \
+        {| tt | HG | 240.3 | 216.1 | 224.3 | 8.16 | 5.89 |} {| tt | LG | 217.5 | 200.2 | 234.7 | 8.59 | 6.40 |} 1]
+
+test angle-1.2 {a post.log without the 5 % share writes nothing} -body {
+    set folder [scratch_copy angle]
+    set path [file join $folder spec angle tt post.log]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line {^lg_angle_5pct_deg = .*\n} $text {}]
+    close $channel
+    run_record angle_record.tcl $folder tt 0123456789ab
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {1 {} {angle_record: *post.log holds no lg_angle_5pct_deg}}
+
+# Absolute maximum input record
+
+set angle_case [file join $::cases datasheet angle.md]
+
+proc overdrive_record {folder corners {angle ""} {commit 0123456789ab}} {
+    if {$angle eq ""} {
+        set angle $::angle_case
+    }
+    return [run_record overdrive_record.tcl $folder $corners $angle $commit]
+}
+
+test overdrive-1.1 {each corner's safe input, its margin past P1dB and the aim} -body {
+    lassign [overdrive_record [file join $records overdrive] tt,ss_hot,ff_cold] status out err
+    list $status [record_row $out tt] [record_row $out ss_hot] [record_row $out ff_cold] $err
+} -result [list 0 \
+        {| tt | above 15 | 9.14 | M2 (n side) | 1.766 | -10.00 | over 25.00 | met | 9 |} \
+        {| ss_hot | -6.50 | 4.10 | M2 (p side) | 1.975 | -8.00 | 1.50 | **short by 1.50 dB** | 12 |} \
+        {| ff_cold | -5.00 | 8.20 | M2 (n side) | 1.970 | -12.00 | 7.00 | met | 16 |} {}]
+
+test overdrive-1.2 {a corner short of the aim is written as short, with why} -body {
+    lassign [overdrive_record [file join $records overdrive] tt,ss_hot] status out err
+    regexp {## Short of the aim\n\n(At ss_hot [^\n]*)} $out -> paragraph
+    list $status [string match "At ss_hot the highest safe input, -6.50 dBm, is 1.50 dB past P1dB, 1.50 dB short of the aim.*" $paragraph] \
+            [string match "*passed by M2 (p side), whose Vds peaks at 1.991 V with its drain at 2.71 V, above the 1.62 V supply, while its source sits at 0.72 V.*" $paragraph] \
+            [string match "*A higher cascode gate*" $paragraph] [regexp {Every corner} $out]
+} -result {0 1 1 1 0}
+
+test overdrive-1.3 {corners that meet the aim say so, and a search out of runs is named} -body {
+    lassign [overdrive_record [file join $records overdrive] tt,ff_cold] status out err
+    list $status [regexp {## Short} $out] [regexp {Every corner run is at least 3 dB past its P1dB\.} $out] \
+            [regexp {ran out of runs before its bracket was under 0.1 dB at ff_cold \(0.38 dB after 16 runs\)} $out] \
+            [record_row $out ff_cold]
+} -result {0 0 1 1 {| ff_cold | -5.00 | 8.20 | M2 (n side) | 1.970 | -12.00 | 7.00 | met | 16 |}}
+
+test overdrive-1.4 {the record names its commit and says it is partial} -body {
+    lassign [overdrive_record [file join $records overdrive] tt,ss_hot,ff_cold] status out err
+    regexp {at commit 0123456789ab, at tt, ss_hot, ff_cold only. This is a partial record: ss_cold, ff_hot, ss_hot_passives_low, ff_cold_passives_high were not run.} $out
+} -result 1
+
+test overdrive-1.5 {a corner that was never run fails and is written as failed} -body {
+    lassign [overdrive_record [file join $records overdrive] tt,ff_hot] status out err
+    list $status [record_row $out ff_hot] [record_row $out tt] [regexp {## Failed runs\n\n- ff_hot: no post output at } $out] $err
+} -result {1 {| ff_hot | failed | failed | failed | failed | | | failed | |} {| tt | above 15 | 9.14 | M2 (n side) | 1.766 | -10.00 | over 25.00 | met | 9 |} 1 {overdrive record: some corners gave no figure}}
+
+test overdrive-1.6 {a post.log of a failed search fails its corner} -body {
+    set folder [scratch_copy overdrive]
+    file copy -force [file join $records post_error.log] [file join $folder spec overdrive ss_hot post.log]
+    lassign [overdrive_record $folder tt,ss_hot] status out err
+    list $status [record_row $out ss_hot] [regexp {ss_hot: \S+post.log line 1 unreadable: figures: no power} $out]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {| ss_hot | failed | failed | failed | failed | | | failed | |} 1}
+
+test overdrive-1.7 {a bracket without its figures past the limit fails} -body {
+    set folder [scratch_copy overdrive]
+    set path [file join $folder spec overdrive ss_hot post.log]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line {^over_vds_v = .*\n} $text {}]
+    close $channel
+    lassign [overdrive_record $folder ss_hot] status out err
+    list $status [regexp {ss_hot: \S+post.log holds no over_vds_v} $out]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test overdrive-1.8 {a corner the angle record lacks fails its own row} -body {
+    set angle [makeFile "# Conduction angle\n\n$datasheet::angle_header\n|---|---|---|---|---|---|---|---|\n| tt | HG | 20.00 | -10.00 | 9.00 | 200.0 | 10.00 | 1 |" angle_tt.md]
+    lassign [overdrive_record [file join $records overdrive] tt,ss_hot $angle] status out err
+    list $status [record_row $out ss_hot] [regexp {ss_hot: the angle record gives no high-gain P1dB} $out]
+} -cleanup {
+    removeFile angle_tt.md
+} -result {1 {| ss_hot | -6.50 | 4.10 | M2 (p side) | 1.975 | failed | failed | failed | 12 |} 1}
+
+test overdrive-1.9 {no commit, an unknown corner or no angle record writes nothing} -body {
+    list [overdrive_record [file join $records overdrive] tt "" ""] \
+            [overdrive_record [file join $records overdrive] tt,ss_warm] \
+            [lrange [overdrive_record [file join $records overdrive] tt [file join $records no_angle.md]] 0 1]
+} -match glob -result [list {1 {} {overdrive record: the run must be named by its commit, got ""}} \
+        {1 {} {overdrive record: ss_warm is not a corner of *signoff/cutsail.toml}} {1 {}}]
 
 cleanupTests

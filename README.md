@@ -1,6 +1,6 @@
 # Cutsail
 
-Cutsail is a 2.45 GHz pseudo-differential class-AB driver for the Wi-Fi transmitter of a network-bridge chip on SKY130. It sits between the upconversion mixer and an external power stage, takes 100 ohm differential in and drives 100 ohm differential out, from a 1.8 V supply. Each side is a common-source nfet_01v8 of 50 fingers under a cascode of the same size, with no tail. A diode replica of the input device, three fingers of 2.5 um fed from a 100 uA reference, sets the gate bias at a mirror ratio of 20, about 2.1 mA a side. The ratio is sized so that the input device conducts for 240 degrees at the high-gain P1dB drive, and because the replica tracks the input device's threshold, the angle follows process and temperature. The cascode gates sit at 0.84 vdd, from a divider that vbias switches off in power-down, which keeps the input device's drain near the replica's and so holds the current to the replica's ratio over the corners. lg switches two more fingers in beside the replica, for a smaller angle and 2.8 to 3.5 dB less gain. pd clamps the bias line to ground.
+Cutsail is a 2.45 GHz pseudo-differential class-AB driver for the Wi-Fi transmitter of a network-bridge chip on SKY130. It sits between the upconversion mixer and an external power stage, takes 100 ohm differential in and drives 100 ohm differential out, from a 1.8 V supply. Each side is a common-source nfet_01v8 of 50 fingers under a cascode of the same size, with no tail. A diode replica of the input device, three fingers of 2.5 um fed from a 100 uA reference, sets the gate bias at a mirror ratio of 20, about 2.1 mA a side. The ratio is sized so that the input device conducts for 240 degrees at the high-gain P1dB drive, and because the replica tracks the input device's threshold, the angle follows process and temperature. Every angle quoted here is the share of the period in which the input device's drain current is above 1 % of its peak, the definition the bias is sized to; doc/angle.md also gives the share above 5 % and the angle of the clipped sinusoid with the same ratio of fundamental to DC current, which read differently. The cascode gates sit at 0.84 vdd, from a divider that vbias switches off in power-down, which keeps the input device's drain near the replica's and so holds the current to the replica's ratio over the corners. lg switches two more fingers in beside the replica, for a smaller angle and 2.8 to 3.5 dB less gain. pd clamps the bias line to ground.
 
 ```
           off-core, lumped             cutsail_core (drawn)                           outnet (drawn), coils lumped
@@ -78,7 +78,7 @@ Every figure below is from the whole circuit with cutsail_core extracted from it
 
 Not met: the stretch row pae, 0.03 % short at tt, which is printed and gates nothing. signoff/pending, which CI prints, is empty: every binding row is met and every part of the specification is built.
 
-The re-bias for 240 degrees at P1dB costs power. The first cut, biased for 240 degrees at the linearity drive, drew 5.08 mW at idle and reached 17.0 % PAE at the linearity drive (schematic with estimated wire loads); the extracted core now draws 7.70 mW at idle and reaches 14.97 % PAE, just under the 15 % stretch limit. In return the gain at -20 dBm at tt went from 11.74 dB (first cut, schematic) to 12.57 dB (extracted).
+The re-bias for 240 degrees (1 % share) at P1dB costs power. The first cut, biased for 240 degrees at the linearity drive, drew 5.08 mW at idle and reached 17.0 % PAE at the linearity drive (schematic with estimated wire loads); the extracted core now draws 7.70 mW at idle and reaches 14.97 % PAE, just under the 15 % stretch limit. In return the gain at -20 dBm at tt went from 11.74 dB (first cut, schematic) to 12.57 dB (extracted).
 
 The figures against the budget of the architecture, at tt unless named:
 
@@ -96,8 +96,8 @@ The figures against the budget of the architecture, at tt unless named:
 | PAE | 14 to 16 % | 14.97 % | met |
 | power-down current | 1 uA at ff_hot | 0.016 uA | met |
 | wake-up | 300 ns, 400 ns at ss | func at 550 ns within 0.0003 dB of a 1.5 us run at ss_cold and ss_hot (`make wake`, doc/wake.md) | met |
-| conduction angle at the high-gain P1dB drive | 240 degrees, within 15 | 240.3 degrees at tt, 232.8 to 251.5 over the corners (`make angle`, doc/angle.md) | met |
-| conduction angle at the low-gain P1dB drive | under the high-gain angle | 213.6 to 222.9 degrees, under it at every corner | met |
+| conduction angle at the high-gain P1dB drive, 1 % share | 240 degrees, within 15 | 240.3 degrees at tt, 232.8 to 251.5 over the corners (`make angle`, doc/angle.md) | met |
+| conduction angle at the low-gain P1dB drive, 1 % share | under the high-gain angle | 213.6 to 222.9 degrees, under it at every corner | met |
 | CI run time | under 30 min on 8 cores, under 120 min on 2 | 22.3 min for the whole `bash .ci/run` on 8 cores; 128 CPU minutes, so about 65 min on 2 cores (estimate) | met |
 
 The output at the linearity drive stays under the budget because the stage there is flat rather than expanding: at 2 mA a side the gain at 4 dBm less the gain is within 0.6 dB of its -20 dBm value, and below it at every corner but ss_cold. It keeps 0.40 dB over the 3 dBm limit at the worst corner, under the 0.5 dB we aimed to keep. The least mu is under the budget's 1.3 because the common mode of a tailless pair sees the 0.5 nH package ground coil, which the 34 ohm center-tap resistor damps only partly. doc/notes/ keeps the design failures met on the way, with their causes and fixes, and doc/design_review.rst the review of the plan with the run that covers each finding.
@@ -120,14 +120,19 @@ On the first extracted core func took 123 s and lin 37 s, against 7 s and 3 s on
 
 | record | command | netlist | content |
 |---|---|---|---|
-| doc/angle.md | `make angle` | extracted core | P1dB drive, output P1dB and M1's conduction angle at every corner, both modes |
+| doc/angle.md | `make angle` | extracted core | P1dB drive, output P1dB and M1's conduction angle at every corner, both modes, as the share above 1 % of the peak, the share above 5 % and the clipped sinusoid of equal I1/I0 |
+| doc/overdrive.md | `make overdrive` | extracted core | the absolute maximum input: at every corner the highest high-gain input at which every device's peak Vds stays at or under 1.98 V, with its margin past the P1dB of doc/angle.md against an aim of 3 dB |
 | doc/wake.md | `make wake` | extracted core | func's 550 ns gain against a 1.5 us run at ss_cold and ss_hot |
 | doc/crossings.md | `make crossings` | extracted core | gain, lin, sparam and idle at the supply crossings (ss at 1.98 V, ff at 1.62 V, tt at both) and the passives crossings |
 | doc/mismatch.md | `make mismatch` | schematic | 200 mismatch samples at tt of h2 and of gain, with mean, sigma and worst |
 | doc/amam.md | `make amam` | model, fitted to the extracted core | the model's AM-AM and AM-PM at every corner in both modes, from 30 dB under its P1dB to 3 dB past it, its P1dB beside the extracted one of doc/angle.md, and the model bench's figures |
 | doc/twotone.md | `make twotone` | model, fitted at tt | IM3 and OIP3 in both modes, tones at 2.445 and 2.455 GHz |
-| doc/compression.md | `make compression` | extracted core and model at tt | the whole circuit from -30 to 4 dBm in 1 dB steps, both modes, beside the model at the same drives |
+| doc/compression.md | `make compression` | extracted core and model at tt | the whole circuit from -30 to 4 dBm in 1 dB steps, both modes, with the supply current and PAE at each drive, beside the model at the same drives |
 | doc/datasheet.md | `make datasheet` | all of the above | every figure with its minimum, typical and maximum over the corners, from the last signoff run and the records, with plots |
+
+Each record names its run, the commit and the corners. `make angle` and `make overdrive` take their corners from CORNERS_ANGLE and CORNERS_OVERDRIVE (all seven unless given, for example `make overdrive CORNERS_OVERDRIVE=tt,ff_cold JOBS=2`), and a record of fewer corners says that it is partial. The datasheet refuses a partial record.
+
+The absolute-maximum search starts at the linearity drive, steps the input up 3 dB a run until some device's peak Vds over the whole run passes 1.98 V, and then halves the bracket until it is under 0.1 dB, in at most 16 runs. A corner still safe at 15 dBm is given as above 15 dBm. A search that ends without a bracket, or a run that fails, fails the bench.
 
 The mismatch record runs on the schematic, where each input device is one instance of 50 fingers, because 200 samples on the extracted core would take about 40 minutes on 8 cores. The 30 samples of the second_harmonic row in CI run on the extracted core, where each finger has its own mismatch draw.
 
@@ -158,6 +163,7 @@ make model       # build/model/cutsail.osdi from model/cutsail.va
 make amam        # doc/amam.md
 make twotone     # doc/twotone.md
 make compression # doc/compression.md
+make overdrive   # doc/overdrive.md
 make datasheet   # doc/datasheet.md and its plots, from the last signoff run and the records
 make times       # each bench's run time at tt from the last signoff run
 ```
@@ -184,9 +190,9 @@ Cutsail has no logic. lg and pd drive NMOS gates directly (the gainsel switch an
 |---|---|
 | src | one subcircuit a file: coil, pair, replica, gainsel, pdclamp, cutsail_core, outnet, cutsail |
 | layout | the Magic scripts of cutsail_core and outnet, and the generator of the core's picture |
-| benches | the fixture and the decks: func, gain, lin, sparam, h2, idle, outnet's loss, and angle, wake and compression for the make targets |
+| benches | the fixture and the decks: func, gain, lin, sparam, h2, idle, outnet's loss, and angle, wake, compression and overdrive for the make targets |
 | model | the Verilog-A envelope model |
-| measure | Tcl: the DFT over whole periods with its settling test, the mixed-mode S-parameters and mu, the P1dB search, each bench's figures, compression points and two-tone products, and the model bench with its fit |
+| measure | Tcl: the DFT over whole periods with its settling test, the mixed-mode S-parameters and mu, the P1dB and absolute-maximum searches, each bench's figures, compression points and two-tone products, and the model bench with its fit |
 | scripts | the generators of the records in doc/ |
 | tests | tcltest, with inputs in tests/cases and the planted faults in tests/faults |
 | signoff | the configurations, the locked limits, outnet's own limits and the pending list |
