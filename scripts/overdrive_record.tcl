@@ -96,7 +96,8 @@ proc overdrive::shortfall {corner figures p1db} {
     append text [format " while its source sits at %.2f V." [dict get $figures over_source_v]]
     switch -glob -- $device {
         m2? {
-            append text " The drain swings above the supply on the feed coil while M1 holds the cascode's source low."
+            append text " The drain swings above the supply on the feed coil, and the cascode's source cannot follow it,"
+            append text " because it rises no higher than the cascode gate less a threshold."
             append text " A higher cascode gate than 0.84 vdd would lift that source and move part of the stress onto M1,"
             append text " and a smaller drain swing at that drive (a lower load at the drains, or more drop across the"
             append text " center-tap resistor) would lower the drain's peak, both at some cost in headroom at the linearity drive."
@@ -174,6 +175,15 @@ proc overdrive::main {folder corners angle_path commit} {
         }
     }
 
+    # P1dB from another circuit than the one run here
+    set stale ""
+    set run_commit [lindex $commit 0]
+    if {[dict get $angle commit] eq ""} {
+        set stale " That record names no commit, so its P1dB may belong to an earlier circuit than the one run here."
+    } elseif {[dict get $angle commit] ne $run_commit} {
+        set stale " That record is from commit [dict get $angle commit], so its P1dB may belong to another circuit than the one run here."
+    }
+
     set lines {}
     lappend lines "# Absolute maximum input" ""
     lappend lines [format "An OFDM envelope peaks well above its average drive, so Cutsail's RF input needs a rating\
@@ -190,8 +200,8 @@ proc overdrive::main {folder corners angle_path commit} {
             then halves the bracket until it is under %g dB, in at most 16 runs of 80 ns. A corner still\
             under the limit at %g dBm is given as above it. The peak is taken over the whole run, start-up\
             included, for every device in benches/core_devices.txt, as in lin. The P1dB comes from the\
-            conduction-angle record (%s)." $figures::stress_step_db $figures::stress_limit \
-            $figures::stress_ceiling_dbm $figures::stress_bracket_db $figures::stress_ceiling_dbm $angle_run] ""
+            conduction-angle record (%s).%s" $figures::stress_step_db $figures::stress_limit \
+            $figures::stress_ceiling_dbm $figures::stress_bracket_db $figures::stress_ceiling_dbm $angle_run $stale] ""
     lappend lines $header "|---|---|---|---|---|---|---|---|---|" {*}$rows ""
     if {[llength $over_rows] > 0} {
         lappend lines "Where a bracket was found, the first drive over the limit:" ""
