@@ -130,9 +130,9 @@ On the first extracted core func took 123 s and lin 37 s, against 7 s and 3 s on
 | doc/compression.md | `make compression` | extracted core and model at tt | the whole circuit from -30 to 4 dBm in 1 dB steps, both modes, with the supply current and PAE at each drive, beside the model at the same drives |
 | doc/datasheet.md | `make datasheet` | all of the above | every figure with its minimum, typical and maximum over the corners, from the last signoff run and the records, with plots |
 
-Each record names its run, the commit and the corners. `make angle` and `make overdrive` take their corners from CORNERS_ANGLE and CORNERS_OVERDRIVE (all seven unless given, for example `make overdrive CORNERS_OVERDRIVE=tt,ff_cold JOBS=2`), and a record of fewer corners says that it is partial. The datasheet refuses a partial record.
+The angle, absolute-maximum and compression records name their run by its commit and corners. `make angle` and `make overdrive` take their corners from CORNERS_ANGLE and CORNERS_OVERDRIVE (all seven unless given, for example `make overdrive CORNERS_OVERDRIVE=tt,ff_cold JOBS=2`), and a record of fewer corners says that it is partial. The datasheet refuses a record that lacks a corner.
 
-The absolute-maximum search starts at the linearity drive, steps the input up 3 dB a run until some device's peak Vds over the whole run passes 1.98 V, and then halves the bracket until it is under 0.1 dB, in at most 16 runs. A corner still safe at 15 dBm is given as above 15 dBm. A search that ends without a bracket, or a run that fails, fails the bench.
+The absolute-maximum search starts at the linearity drive, steps the input up 3 dB a run until some device's peak Vds over the whole run passes 1.98 V, and then halves the bracket until it is under 0.1 dB, in at most 16 runs. A corner still safe at 15 dBm is given as above 15 dBm. A search that ends without a bracket, or a run that fails, fails the bench. The record reads each corner's P1dB from doc/angle.md, so `make angle` is run first, and it says so when the angle record is from another commit.
 
 The mismatch record runs on the schematic, where each input device is one instance of 50 fingers, because 200 samples on the extracted core would take about 40 minutes on 8 cores. The 30 samples of the second_harmonic row in CI run on the extracted core, where each finger has its own mismatch draw.
 
