@@ -47,11 +47,15 @@ angle: layout
 	mv build/angle.md doc/angle.md
 	@cat doc/angle.md
 
-# func's 550 ns read against a 1.5 us run, at the slow corners
+# func's read against a 1.5 us run, at tt, ff_cold and the corners where
+# the wake-up is slowest
+WAKE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_cold_passives_high
+
 wake: layout
-	$(SIGNOFF) sim $(CONFIG) func wake --corner ss_cold,ss_hot --out build/wake
-	tclsh scripts/wake_record.tcl build/wake ss_cold,ss_hot > doc/wake.md
-	@cat doc/wake.md
+	@rm -rf build/wake; \
+	command="$(SIGNOFF) sim $(CONFIG) func wake --corner $(WAKE_CORNERS) -j $(JOBS) --out build/wake"; \
+	echo "$$command"; $$command; \
+	$(call record,wake,tclsh scripts/wake_record.tcl build/wake $(WAKE_CORNERS))
 
 # each bench's run time at tt, from the run folders of the last signoff run
 times:

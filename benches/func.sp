@@ -15,8 +15,9 @@ xdut inp inn outp outn vdd vss iref lg pd cutsail
 .control
 set wr_singlescale
 set wr_vecnames
-* gain read at 550 ns, with the window 100 ns before it still in the record
-tran 6.4p 550n 400n 6.4p
+* Gain read at 470 ns, with the window 100 ns before it still in the record.
+* doc/wake.md holds this read against a 1.5 us run at the slow corners.
+tran 6.4p 470n 320n 6.4p
 wrdata func.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn)
 .endc
 

@@ -1,4 +1,4 @@
-* Cutsail wake: func run on to 1.5 us, to show that 550 ns is settled
+* Cutsail wake: func run on to 1.5 us, to show that func's read is settled
 
 .include src/cutsail.sp
 .include benches/fixture.sp

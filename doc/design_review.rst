@@ -77,7 +77,9 @@ says schematic.
    * - R6
      - CI time undercounted: about 220 runs, 105 minutes on 2 cores.
      - medium
-     - func alone runs 550 ns; every other transient runs 80 ns at T/64.
+     - func runs 470 ns. The model bench's circuit runs after its first
+       and h2's first step stop at 60 ns, and h2's -20 dBm run at 20 ns.
+       Every other transient runs 80 ns at T/64.
      - The whole CI run and each bench's run time at tt on the extracted
        core are in the README.
    * - R7

@@ -41,7 +41,8 @@ proc figures::dbm {watts} {
 # Input is the available power of both sources, output the power into both
 # 50 ohm loads, each from the fundamental of the differential wave. The
 # settling window sits gap earlier, half the run unless given. Both
-# fundamentals' amplitudes and phases are returned too.
+# fundamentals' amplitudes and phases are returned too, and how far the
+# output moved between the two windows.
 proc figures::powers {table {gap {}}} {
     variable f0
     variable periods
@@ -52,7 +53,7 @@ proc figures::powers {table {gap {}}} {
     }
 
     set output [difference [table::column $table v(outp)] [table::column $table v(outn)]]
-    tone::settled $time $output $f0 $t_end $periods $gap
+    set moved [tone::settled $time $output $f0 $t_end $periods $gap]
 
     set source [difference [emf $table p] [emf $table n]]
     lassign [tone::harmonic [tone::window $time $source $f0 $t_end $periods] 1 $periods] source_amplitude source_phase
@@ -61,7 +62,8 @@ proc figures::powers {table {gap {}}} {
     set pout [expr {$output_amplitude ** 2 / 200.0}]
     return [dict create pin_dbm [dbm $pin] pout_dbm [dbm $pout] \
             gain_db [expr {[dbm $pout] - [dbm $pin]}] pin_w $pin pout_w $pout \
-            source_amplitude $source_amplitude source_phase $source_phase output_phase $output_phase]
+            source_amplitude $source_amplitude source_phase $source_phase output_phase $output_phase \
+            moved_db $moved]
 }
 
 # Mean over whole periods at the end of a run
@@ -105,7 +107,8 @@ proc figures::line {name value {format %.6g}} {
 proc figures::func {path} {
     set table [table::read $path]
     set result [powers $table 100e-9]
-    return [list [line hg_gain_db [dict get $result gain_db]]]
+    return [list [line hg_gain_db [dict get $result gain_db]] \
+            [format "# output moved %+.4f dB over the last 100 ns" [dict get $result moved_db]]]
 }
 
 proc figures::gain {high_path low_path} {

@@ -23,6 +23,13 @@ namespace eval model {
     # The fit is trusted up to this far past its highest drive
     variable fit_margin_db 0.5
 
+    # Circuit runs stop at 60 ns. The slowest of them (ff_cold with slow
+    # passives, low gain at the linearity drive) reads within 0.011 dB of an
+    # 80 ns run and still passes the half-run settling test. The -20 dBm
+    # high-gain run keeps 80 ns, because its gain sets every other drive.
+    variable circuit_stop 60n
+    variable first_stop 80n
+
     variable modes {hg lg}
     variable columns {v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn) v(lg)}
     variable osdi [file join [file dirname [file dirname [file normalize [info script]]]] build model cutsail.osdi]
@@ -273,7 +280,7 @@ proc model::offcore {root} {
     return [join $kept \n]
 }
 
-proc model::runs_control {runs {stop 80n}} {
+proc model::runs_control {runs stop} {
     variable columns
     set lines {}
     foreach run $runs {
@@ -286,7 +293,7 @@ proc model::runs_control {runs {stop 80n}} {
     return [join $lines \n]
 }
 
-proc model::circuit_deck {root header netlist runs} {
+proc model::circuit_deck {root header netlist runs stop} {
     variable columns
     return "* Cutsail model bench: the whole circuit
 
@@ -307,7 +314,7 @@ xdut inp inn outp outn vdd vss iref lg pd cutsail
 .control
 set wr_singlescale
 set wr_vecnames
-[runs_control $runs]
+[runs_control $runs $stop]
 .endc
 
 .end
@@ -484,6 +491,8 @@ proc model::environment {name} {
 proc model::bench {} {
     variable modes
     variable osdi
+    variable circuit_stop
+    variable first_stop
     set folder [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
@@ -493,7 +502,7 @@ proc model::bench {} {
     set lines {}
 
     set first [list circuit_hg_checked hg -20.0]
-    simulate $folder circuit_gain.sp [circuit_deck $root $header $netlist [list $first]] [list $first]
+    simulate $folder circuit_gain.sp [circuit_deck $root $header $netlist [list $first] $first_stop] [list $first]
     set small [read_point $folder $first $vdd]
     set circuit(hg,checked) $small
     set lin_dbm [expr {4.0 - [dict get $small gain_db]}]
@@ -508,7 +517,7 @@ proc model::bench {} {
             }
         }
     }
-    simulate $folder circuit.sp [circuit_deck $root $header $netlist $runs] $runs
+    simulate $folder circuit.sp [circuit_deck $root $header $netlist $runs $circuit_stop] $runs
 
     # every circuit run read once, then each mode fitted
     set fits [dict create]

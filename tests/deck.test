@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $::root measure mixed.tcl]
+source [file join $::root measure figures.tcl]
 
 # Bench runs
 
@@ -125,6 +126,27 @@ test deck-2.2 {ngspice loads the drive rawfile and reads the EMF} -body {
     close $channel
     list $status $err [near_relative [figure $log emf] 0.177196 1e-4]
 } -result {0 {} ok}
+
+# Second harmonic bench
+
+# The linear stand-in has 12.041 dB at every drive, so the short -20 dBm run
+# already gives the drive for 0 dBm out and both steps land there. The
+# bench's own figure needs a second harmonic, which a linear stand-in does
+# not make.
+test deck-3.1 {the h2 bench over a linear stand-in lands on 0 dBm} -setup {
+    set saved [array get ::env ROOT]
+    set ::env(ROOT) $::root
+} -body {
+    set folder [run_bench h2 cutsail_linear.sp]
+    set small [table::read [file join $folder h2_small.txt]]
+    set final [figures::powers [table::read [file join $folder h2_final.txt]]]
+    list [near [lindex [table::column $small time] end] 20e-9 1e-12] \
+            [near [dict get [figures::powers $small] gain_db] 12.041 0.02] \
+            [near [dict get $final pout_dbm] 0.0 0.02] [near [dict get $final pin_dbm] -12.041 0.02]
+} -cleanup {
+    unset -nocomplain ::env(ROOT)
+    array set ::env $saved
+} -result {ok ok ok ok}
 
 file delete -force {*}[glob -nocomplain -directory [temporaryDirectory] deck_*]
 

@@ -32,11 +32,11 @@ proc near_relative {value expected tolerance} {
     return [near $value $expected [expr {abs($expected) * $tolerance}]]
 }
 
-# Runs a measure script in its own tclsh; returns {status stdout stderr}
-proc run_script {script args} {
+# Runs a Tcl script in its own tclsh; returns {status stdout stderr}
+proc run_tcl {path args} {
     close [file tempfile error_path]
     set status 0
-    if {[catch {exec [info nameofexecutable] [file join $::root measure $script] {*}$args 2> $error_path} out options]} {
+    if {[catch {exec [info nameofexecutable] $path {*}$args 2> $error_path} out options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
             set status [lindex $code 2]
@@ -50,6 +50,14 @@ proc run_script {script args} {
     close $channel
     file delete $error_path
     return [list $status $out [string trim $err]]
+}
+
+proc run_script {script args} {
+    return [run_tcl [file join $::root measure $script] {*}$args]
+}
+
+proc run_record {script args} {
+    return [run_tcl [file join $::root scripts $script] {*}$args]
 }
 
 # Deterministic uneven time grid from 0 to t_stop, steps between half and

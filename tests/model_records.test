@@ -1,24 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-proc run_record {script args} {
-    close [file tempfile error_path]
-    set status 0
-    if {[catch {exec [info nameofexecutable] [file join $::root scripts $script] {*}$args 2> $error_path} out options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-            regsub {\n?child process exited abnormally$} $out {} out
-        } else {
-            set status "exec failed: $out"
-        }
-    }
-    set channel [open $error_path r]
-    set err [read $channel]
-    close $channel
-    file delete $error_path
-    return [list $status $out [string trim $err]]
-}
-
 set angle_header "| corner | mode | gain at -20 dBm (dB) | input P1dB (dBm) | output P1dB (dBm) | angle (deg) | peak current (mA) | runs |"
 
 proc angle_record {name rows} {

@@ -4,26 +4,6 @@ source [file join $::root scripts mismatch_record.tcl]
 set records [case records]
 set limits_path [file join $::root signoff cutsail.limits.toml]
 
-# Runs a record generator in its own tclsh; returns {status stdout stderr}
-proc run_record {script args} {
-    close [file tempfile error_path]
-    set status 0
-    if {[catch {exec [info nameofexecutable] [file join $::root scripts $script] {*}$args 2> $error_path} out options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-            regsub {\n?child process exited abnormally$} $out {} out
-        } else {
-            set status "exec failed: $out"
-        }
-    }
-    set channel [open $error_path r]
-    set err [read $channel]
-    close $channel
-    file delete $error_path
-    return [list $status $out [string trim $err]]
-}
-
 # A scratch copy of a case folder, to plant a fault in
 proc scratch_copy {name} {
     set target [file join [temporaryDirectory] $name]
@@ -289,5 +269,52 @@ test mismatch-no-switch {a sample without mismatch fails} -body {
 test mismatch-count {the sample count must be a number} -body {
     run_record mismatch_record.tcl [file join $records mismatch] three $limits_path
 } -result {1 {} {mismatch_record: the sample count must be a whole number of at least 2, got "three"}}
+
+# Wake-up record
+
+test wake-known {func's read against the long run, with its own movement} -body {
+    lassign [run_record wake_record.tcl [file join $records wake] tt,ss_hot] status out err
+    set lines [split $out \n]
+    list $status [lsearch -inline $lines "| ss_hot |*"] [lindex $lines end] \
+            [regexp {func reads the gain at 470 ns} $out] [regexp {wake reads the same gain at 1500 ns} $out] $err
+} -result {0 {| ss_hot | 10.5440 | +0.0213 | 10.5450 | -0.0010 |} {The largest difference, 0.0010 dB, is within 0.05 dB.} 1 1 {}}
+
+test wake-unsettled {a func read 0.1 dB off the long run fails and says so} -body {
+    set folder [scratch_copy wake]
+    set channel [open [file join $folder spec func tt post.log] w]
+    puts $channel "hg_gain_db = 12.4693\n# output moved +0.0450 dB over the last 100 ns"
+    close $channel
+    lassign [run_record wake_record.tcl $folder tt,ss_hot] status out err
+    list $status [lindex [split $out \n] end]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {The largest difference, 0.1000 dB, is over 0.05 dB: func reads an unsettled gain.}}
+
+test wake-no-movement {a func post.log without its movement is refused} -body {
+    set folder [scratch_copy wake]
+    set channel [open [file join $folder spec func ss_hot post.log] w]
+    puts $channel "hg_gain_db = 10.544"
+    close $channel
+    lassign [run_record wake_record.tcl $folder tt,ss_hot] status out err
+    list $status $out [string match "wake_record: */ss_hot/post.log holds no settling movement" $err]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {} 1}
+
+test wake-stops-differ {func runs of different lengths are refused} -body {
+    set folder [scratch_copy wake]
+    set channel [open [file join $folder spec func tt func.txt] w]
+    puts $channel " time v(outp)\n 4.0e-07 0.1\n 5.5e-07 0.1"
+    close $channel
+    lassign [run_record wake_record.tcl $folder tt,ss_hot] status out err
+    list $status $out $err
+} -cleanup {
+    file delete -force $folder
+} -result {1 {} {wake_record: func stops at different times at different corners: 550 tt 470 ss_hot}}
+
+test wake-missing-corner {a corner that was not run is refused} -body {
+    lassign [run_record wake_record.tcl [file join $records wake] tt,ff_cold] status out err
+    list $status $out [string match "wake_record: no file at */ff_cold/post.log" $err]
+} -result {1 {} 1}
 
 cleanupTests

@@ -117,7 +117,7 @@ test settle-1.5 {a gap reaching before the data is refused} -body {
     tone::settled $grid_80 $clean_80 $f0 80e-9 8 79e-9
 } -returnCodes error -match glob -result {tone window: data from 0.0000 ns to 80.0000 ns does not cover the window from *}
 
-# Wake-up bench, 550 ns with a 100 ns gap (exactly 245 periods). A 20 ns
+# A wake-up run of 550 ns with a 100 ns gap (exactly 245 periods). A 20 ns
 # wake-up is gone by 450 ns; a 150 ns tail is still moving by
 # 20 log10((1 - e^-3.667) / (1 - e^-3)) = 0.219 dB, 0.221 dB once averaged
 # over the windows.

@@ -36,7 +36,7 @@ phi(u)  = b0 + b1 u + b2 u^2 + b3 ln(1 + c u^3)
 
 The u and u^2 terms carry the expansion of class AB and the logarithm the compression, which bends over at the knee c. With no square root and no division by a signal, the model is regular at zero drive, where ngspice finds its operating point. Each mode has its own nine parameters, and lg and pd switch between them as they switch the circuit, at half the supply. The input is 100 ohm differential and the output is the voltage into a matched 100 ohm load, from twice that behind 100 ohm. `make model` compiles it with OpenVAF to build/model/cutsail.osdi, which ngspice loads with `osdi` in its .spiceinit.
 
-The model bench (`measure/model.tcl`, a command bench of signoff/cutsail.toml) fits the model at each corner to the whole circuit with the core extracted from its layout. It first runs the circuit at -20 dBm in high gain, which sets the linearity drive (4 dBm less that gain). It then runs both modes at -30 dBm, which fixes the gain and the mode step, at two drives between -20 dBm and the linearity drive, and at four drives past the linearity drive (2.5 to 10 dB past it in high gain, 3.5 to 14 dB in low gain, because low gain compresses about 4 dB later). No fit drive lies within 0.5 dB of either checked drive, and the bench prints them. The -30 dBm point is weighted ten to one, the knee c is taken from a grid of 20 a decade, and the other coefficients by least squares. The bench then runs the fitted model at every drive and prints the model's output error at -20 dBm and at the linearity drive in both modes, as magnitudes. It takes about 5.5 minutes a corner (18 transients of 80 ns).
+The model bench (`measure/model.tcl`, a command bench of signoff/cutsail.toml) fits the model at each corner to the whole circuit with the core extracted from its layout. It first runs the circuit at -20 dBm in high gain, which sets the linearity drive (4 dBm less that gain). It then runs both modes at -30 dBm, which fixes the gain and the mode step, at two drives between -20 dBm and the linearity drive, and at four drives past the linearity drive (2.5 to 10 dB past it in high gain, 3.5 to 14 dB in low gain, because low gain compresses about 4 dB later). No fit drive lies within 0.5 dB of either checked drive, and the bench prints them. The -30 dBm point is weighted ten to one, the knee c is taken from a grid of 20 a decade, and the other coefficients by least squares. The bench then runs the fitted model at every drive and prints the model's output error at -20 dBm and at the linearity drive in both modes, as magnitudes. Its 18 transients of the whole circuit take about 4 minutes a corner: the first, at -20 dBm, runs 80 ns, and the other 17 stop at 60 ns, where the slowest of them reads within 0.011 dB of an 80 ns run (doc/notes/model-run-length.md).
 
 Outside its fit drives the model is not trusted, and the records never run it past its highest fit drive. It has no memory at the envelope, so two-tone products hold only as far as the circuit has none at the beat frequency. It carries no harmonics, noise or supply current, and its input is an exact 100 ohm, where the circuit's S11 is -13.6 dB at worst.
 
@@ -85,10 +85,10 @@ The figures against the budget of the architecture, at tt unless named:
 | quiescent power | 10 mW | 7.70 mW | met |
 | PAE | 14 to 16 % | 14.97 % | met |
 | power-down current | 1 uA at ff_hot | 0.016 uA | met |
-| wake-up | 300 ns, 400 ns at ss | func at 550 ns within 0.0003 dB of a 1.5 us run at ss_cold and ss_hot (`make wake`, doc/wake.md) | met |
+| wake-up | 300 ns, 400 ns at ss | func at 470 ns within 0.0020 dB of a 1.5 us run at tt, ss_cold, ss_hot, ff_cold and ff_cold_passives_high (`make wake`, doc/wake.md) | met |
 | conduction angle at the high-gain P1dB drive | 240 degrees, within 15 | 240.3 degrees at tt, 232.8 to 251.5 over the corners (`make angle`, doc/angle.md) | met |
 | conduction angle at the low-gain P1dB drive | under the high-gain angle | 213.6 to 222.9 degrees, under it at every corner | met |
-| CI run time | under 30 min on 8 cores, under 120 min on 2 | 22.3 min for the whole `bash .ci/run` on 8 cores; 128 CPU minutes, so about 65 min on 2 cores (estimate) | met |
+| CI run time | under 30 min on 8 cores, under 120 min on 2 | 22.3 min for the whole `bash .ci/run` on 8 cores; 84.5 min pinned to 2 cores before the shorter runs below, about 66 min after them (estimate) | met |
 
 The output at the linearity drive stays under the budget because the stage there is flat rather than expanding: at 2 mA a side the gain at 4 dBm less the gain is within 0.6 dB of its -20 dBm value, and below it at every corner but ss_cold. It keeps 0.40 dB over the 3 dBm limit at the worst corner, under the 0.5 dB we aimed to keep. The least mu is under the budget's 1.3 because the common mode of a tailless pair sees the 0.5 nH package ground coil, which the 34 ohm center-tap resistor damps only partly. doc/notes/ keeps the design failures met on the way, with their causes and fixes, and doc/design_review.rst the review of the plan with the run that covers each finding.
 
@@ -104,14 +104,29 @@ Bench run times at tt on the extracted core, read from the run folders of the sa
 | idle | 13 |
 | model | 331 |
 
-On the first extracted core func took 123 s and lin 37 s, against 7 s and 3 s on the schematic: Magic extracts each finger as its own device, 244 devices against the schematic's 35. The model bench runs 18 transients of the whole circuit a corner, so it is the longest bench, and the fault that it catches runs it again at every corner. The whole `bash .ci/run` took 22.3 min on 8 cores (128 CPU minutes), of which the signoff run of signoff/cutsail.toml took 746 s for its rows and 421 s for its two faults. A 2-core machine would take about 65 minutes; that figure is an estimate from the CPU time, not a run on 2 cores.
+On the first extracted core func took 123 s and lin 37 s, against 7 s and 3 s on the schematic: Magic extracts each finger as its own device, 244 devices against the schematic's 35. The model bench runs 18 transients of the whole circuit a corner, so it is the longest bench, and the fault that it catches runs it again at every corner. The whole `bash .ci/run` took 22.3 min on 8 cores (128 CPU minutes), of which the signoff run of signoff/cutsail.toml took 746 s for its rows and 421 s for its two faults. Before the shorter runs below, pinned to two cores (`taskset -c 0,1 bash .ci/run`), it took 84 min 31 s and 137 CPU minutes.
+
+### Shorter runs
+
+The run times above are from before three cuts in run length, each measured from the benches' own tables and none dropping a corner, sample, row, fault or check. Each bench was run before and after at tt and at ss_hot on a shared 8-core machine, one run each, so the times carry about 10 % of noise (h2 is the CPU time of one sample, from 10 samples at tt and 2 at ss_hot).
+
+| bench | cut | tt before (s) | tt after (s) | ss_hot before (s) | ss_hot after (s) | figures, before and after |
+|---|---|---|---|---|---|---|
+| model | circuit runs after the first stop at 60 ns, not 80 ns ([note](doc/notes/model-run-length.md)) | 414 | 299 | 373 | 273 | drives unchanged at all seven corners, every figure within 0.0072 dB except hg_lin_err_db at ff_cold (0.0707 to 0.0536 dB) |
+| model, fault input_fingers | the same | | | 227 | 178 | hg_lin_err_db 2.690 to 2.691 dB, still caught |
+| func | read at 470 ns, not 550 ns ([note](doc/notes/func-run-length.md)) | 142 | 124 | 159 | 123 | 12.5694 to 12.5693 dB at tt, 10.5447 to 10.5430 dB at ss_hot |
+| h2 | the -20 dBm run stops at 20 ns and the first step at 60 ns ([note](doc/notes/h2-run-length.md)) | 67 | 43 | 71 | 41 | worst sample -54.3828 to -54.3827 dBc, every hd2_dbc within 0.010 dB, output 0.0037 to 0.0141 dB under 0 dBm, against 0.0070 to 0.0158 dB |
+
+The tolerance held was 0.02 dB for powers, gains and the model figures and 0.2 dB for hd2. The benches gain, lin, sparam and idle are unchanged. ngspice's KLU solver was tried and not taken (doc/notes/klu-solver.md).
+
+Scaled by these ratios, the CI run comes to about 104 CPU minutes, 33 less than before: 10 from the model bench in the rows, 8 from the fault input_fingers, 10 from h2 and 4 from func in both configurations. Replaying its runs two at a time in signoff's order, with the same overheads as the 2-core run, gives about 66 minutes on two cores, still over the 60 minutes aimed at. Both figures are estimates, not a run. The 2-core time is set by the seven model bench runs, in the rows and again in the fault, which go four rounds deep on two cores.
 
 ## Records
 
 | record | command | netlist | content |
 |---|---|---|---|
 | doc/angle.md | `make angle` | extracted core | P1dB drive, output P1dB and M1's conduction angle at every corner, both modes |
-| doc/wake.md | `make wake` | extracted core | func's 550 ns gain against a 1.5 us run at ss_cold and ss_hot |
+| doc/wake.md | `make wake` | extracted core | func's 470 ns gain and its own settling movement against a 1.5 us run at tt, ss_cold, ss_hot, ff_cold and ff_cold_passives_high |
 | doc/crossings.md | `make crossings` | extracted core | gain, lin, sparam and idle at the supply crossings (ss at 1.98 V, ff at 1.62 V, tt at both) and the passives crossings |
 | doc/mismatch.md | `make mismatch` | schematic | 200 mismatch samples at tt of h2 and of gain, with mean, sigma and worst |
 | doc/amam.md | `make amam` | model, fitted to the extracted core | the model's AM-AM and AM-PM at every corner in both modes, from 30 dB under its P1dB to 3 dB past it, its P1dB beside the extracted one of doc/angle.md, and the model bench's figures |
@@ -177,7 +192,7 @@ Cutsail has no logic. lg and pd drive NMOS gates directly (the gainsel switch an
 | benches | the fixture and the decks: func, gain, lin, sparam, h2, idle, and angle, wake and compression for the make targets |
 | model | the Verilog-A envelope model |
 | measure | Tcl: the DFT over whole periods with its settling test, the mixed-mode S-parameters and mu, the P1dB search, each bench's figures, compression points and two-tone products, and the model bench with its fit |
-| scripts | the generators of the records in doc/ |
+| scripts | the generators of the records in doc/, and the settling scan that reads finished runs again at earlier stops |
 | tests | tcltest, with inputs in tests/cases and the planted faults in tests/faults |
 | signoff | the configurations, the locked limits and the pending list |
 | doc | the design review table, the records, the layout picture and notes on design failures |
