@@ -47,7 +47,7 @@ proc figure {lines name} {
 set grid [uneven_grid 20e-9 6.4e-12]
 set grid_40 [uneven_grid 40e-9 6.4e-12]
 
-# The wake-up bench records 400 to 550 ns
+# A wake-up run recorded from 400 to 550 ns
 set grid_func {}
 foreach t [uneven_grid 150e-9 6.4e-12] {
     lappend grid_func [expr {$t + 400e-9}]
@@ -119,7 +119,20 @@ test func-1.2 {a 100 ns tail 1 dB short at 550 ns is refused} -body {
     run_script figures.tcl func [write_run func_tail.txt $tail]
 } -match glob -result {1 {} {figures: not settled: fundamental moved 2.097* dB between the windows ending at 450.000 ns and 550.000 ns}}
 
-unset steady tail
+# A smaller tail, c = 0.5, passes: 0.0021 and 0.0057 short of 0.12 after
+# the window's 1.0206, 0.031 dB apart, and the gain 0.018 dB low
+set short 0.5
+set small_tail [run_table $grid_func [concat [ports 0.0447 0.12] {
+    v(outp) {0.12 * (1 - $::short * exp(-$t / 100e-9)) * cos($::w * $t + 0.7)}
+    v(outn) {-0.12 * (1 - $::short * exp(-$t / 100e-9)) * cos($::w * $t + 0.7)}
+}]]
+
+test func-1.3 {a tail that passes is printed with its movement} -body {
+    lassign [figures::func [write_run func_small_tail.txt $small_tail]] gain moved
+    list [near [lindex $gain 2] 14.580 0.005] [regexp {^# output moved \+0\.03[12]\d* dB over the last 100 ns$} $moved]
+} -result {ok 1}
+
+unset steady tail small_tail
 
 # Gain step
 
