@@ -19,11 +19,26 @@ sim: layout
 unit:
 	tclsh tests/all.tcl
 
-# A FAIL or ERROR verdict fails the target; OPEN is the pending list at work.
+# The configurations run side by side, each on every core, so that the short
+# ones fill the cores that the long benches of signoff/cutsail.toml leave idle
+# near its end. Each one's output is kept and printed in turn. A FAIL or
+# ERROR verdict fails the target; OPEN is the pending list at work.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff:
-	@status=0; \
+	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS); \
 	for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config || status=1; \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config (output in $(SIGNOFF_LOGS)/$$name.log)"; \
+		( $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+		  echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo; cat $(SIGNOFF_LOGS)/$$name.log; \
+		[ "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo; echo "Pending (signoff/pending):"; \
 	if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi; \

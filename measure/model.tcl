@@ -25,9 +25,13 @@ namespace eval model {
 
     # Circuit runs stop at 60 ns. The slowest of them (ff_cold with slow
     # passives, low gain at the linearity drive) reads within 0.011 dB of an
-    # 80 ns run and still passes the half-run settling test. The -20 dBm
-    # high-gain run keeps 80 ns, because its gain sets every other drive.
+    # 80 ns run and still passes the half-run settling test. The drives that
+    # settle sooner stop earlier: -30 dBm and the low-gain -20 dBm run at
+    # 30 ns and the lower drive between at 40 ns, each within 0.008 dB of
+    # 80 ns at every corner. The -20 dBm high-gain run keeps 80 ns, because
+    # its gain sets every other drive.
     variable circuit_stop 60n
+    variable early_stops {small 30n checked 30n between1 40n}
     variable first_stop 80n
 
     variable modes {hg lg}
@@ -294,14 +298,18 @@ proc model::netlist_cells {netlist} {
     }
 }
 
+# A run may carry its own stop time as a fourth element
 proc model::runs_control {runs stop} {
     variable columns
     set lines {}
     foreach run $runs {
-        lassign $run name mode dbm
+        lassign $run name mode dbm run_stop
+        if {$run_stop eq ""} {
+            set run_stop $stop
+        }
         set level [expr {$mode eq "lg" ? 1 : 0}]
         lappend lines "alterparam pin_dbm=[format %.4f $dbm]" "alterparam lg_from=$level" \
-                "alterparam lg_to=$level" "reset" "tran 6.4p $stop 0 6.4p" \
+                "alterparam lg_to=$level" "reset" "tran 6.4p $run_stop 0 6.4p" \
                 "wrdata $name.txt [join $columns { }]" "destroy all" ""
     }
     return [join $lines \n]
@@ -506,6 +514,7 @@ proc model::bench {} {
     variable modes
     variable osdi
     variable circuit_stop
+    variable early_stops
     variable first_stop
     set folder [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
@@ -528,7 +537,8 @@ proc model::bench {} {
         foreach drive $drives($mode) {
             lassign $drive name dbm
             if {"$mode $name" ne "hg checked"} {
-                lappend runs [list circuit_${mode}_$name $mode $dbm]
+                set stop [expr {[dict exists $early_stops $name] ? [dict get $early_stops $name] : $circuit_stop}]
+                lappend runs [list circuit_${mode}_$name $mode $dbm $stop]
             }
         }
     }

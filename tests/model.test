@@ -88,6 +88,13 @@ test card-1.1 {the .model card carries every coefficient of both modes} -body {
 
 # The whole circuit's deck
 
+test runs_control-1.1 {each run stops at its own time where it has one, else at the deck's} -body {
+    set text [model::runs_control {{first hg -30.0 30n} {second lg 2.5}} 60n]
+    list [regexp -all {tran 6\.4p } $text] [regexp {pin_dbm=-30\.0000\nalterparam lg_from=0\nalterparam lg_to=0\nreset\ntran 6\.4p 30n 0 6\.4p\nwrdata first\.txt} $text] \
+            [regexp {pin_dbm=2\.5000\nalterparam lg_from=1\nalterparam lg_to=1\nreset\ntran 6\.4p 60n 0 6\.4p\nwrdata second\.txt} $text]
+} -result {2 1 1}
+
+
 test offcore-1.1 {the top level without the schematic core and outnet} -body {
     set text [model::offcore $::root]
     list [regexp {cutsail_core\.sp} $text] [regexp {outnet\.sp} $text] [regexp {\.subckt cutsail } $text] \
