@@ -10,9 +10,18 @@
 
 xdut inp inn outp outn vdd vss iref lg pd cutsail
 
+* Common-mode kick into the feed's center tap once the drive has settled.
+* 2 mA for 60 ps starts the response nearly 50 dB over the numerical floor
+* at tt, and half of it reads the same to 0.3 dB. ngspice joins the top-level
+* name xdut.ct to the net ct inside the subcircuit.
+.param kick_at=80n kick_peak=2m
+ikick 0 kick pwl(0 0 {kick_at} 0 {kick_at+10p} {kick_peak} {kick_at+60p} {kick_peak} {kick_at+70p} 0)
+vkick kick xdut.ct 0
+
 .save v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn) v(supply) i(vsupply)
 .save v(vss) v(iref) v(xdut.dp) v(xdut.dn) v(xdut.xcore.cp) v(xdut.xcore.cn)
 .save v(xdut.xcore.sw) v(xdut.xcore.vbias) v(xdut.xcore.casb)
+.save v(xdut.ct) i(vkick)
 
 .control
 set wr_singlescale
@@ -28,8 +37,11 @@ setplot tran1
 alter @vinp[sin] = [ 0 $drive 2.45e9 ]
 alter @vinn[sin] = [ 0 -$drive 2.45e9 ]
 
-tran 6.4p 80n 0 6.4p
-wrdata lin_drive.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn) v(supply) i(vsupply) v(vss) v(iref) v(xdut.dp) v(xdut.dn) v(xdut.xcore.cp) v(xdut.xcore.cn) v(xdut.xcore.sw) v(xdut.xcore.vbias) v(xdut.xcore.casb)
+* We stop 2 ns after the kick. At tt the response sinks into the floor
+* within about 0.4 ns, and 2 ns still holds four windows of a ring near
+* 2.6 GHz, where the common mode's mu once fell under 1.
+tran 6.4p 82n 0 6.4p
+wrdata lin_drive.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn) v(supply) i(vsupply) v(vss) v(iref) v(xdut.dp) v(xdut.dn) v(xdut.xcore.cp) v(xdut.xcore.cn) v(xdut.xcore.sw) v(xdut.xcore.vbias) v(xdut.xcore.casb) v(xdut.ct) i(vkick)
 .endc
 
 .end

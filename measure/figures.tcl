@@ -1,6 +1,7 @@
 # Bench figures from the runs' wrdata tables
 
 source [file join [file dirname [info script]] tone.tcl]
+source [file join [file dirname [info script]] kick.tcl]
 
 namespace eval figures {
     variable f0 2.45e9
@@ -136,10 +137,12 @@ proc figures::gain {high_path low_path} {
 
 # The drive run must sit at 4 dBm less the small-signal gain. Straight-line
 # resampling at T/64 steps reads a tone about 0.01 dB low, so the drive may
-# read up to 0.03 dB off; more than that means a wrong drive.
+# read up to 0.03 dB off; more than that means a wrong drive. The run goes on
+# past a common-mode kick at ct, and the drive figures stop where it starts.
 proc figures::lin {small_path drive_path pairs_path} {
     set small [table::read $small_path]
-    set drive [table::read $drive_path]
+    set whole [table::read $drive_path]
+    set drive [kick::before $whole]
     set low [powers $small]
     set high [powers $drive]
 
@@ -151,10 +154,12 @@ proc figures::lin {small_path drive_path pairs_path} {
 
     set pae [dict get [efficiency $drive $high] pae_pct]
 
-    # whole drive run, start-up included
+    # whole drive run up to the kick, start-up included
     lassign [tone::peak_abs_difference $drive [read_pairs $pairs_path]] vds pair
+
     return [list [line pout_dbm [dict get $high pout_dbm]] [line vds_max_v $vds] [line pae_pct $pae] \
-            [format "# drive %.3f dBm, worst device %s" $pin_dbm [join $pair " to "]]]
+            [format "# drive %.3f dBm, worst device %s" $pin_dbm [join $pair " to "]] \
+            {*}[kick::lines [kick::decay $whole]]]
 }
 
 # Devices, one a line: name, drain node, source node. Returns the name and

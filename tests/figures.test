@@ -162,6 +162,7 @@ test gain-1.2 {swapped files give a negative step} -body {
 # ngspice reports a source that delivers, with a ripple at 2 f0 and a decay
 # at the start that the whole-period mean must shed.
 set drive_emf [emf_at -7.7]
+set drive_output [output_for $drive_emf 10.7]
 set nodes {
     v(supply) 1.8
     i(vsupply) {-0.012 - 0.004 * cos(2 * $::w * $t) - 0.002 * exp(-$t / 2e-9)}
@@ -192,8 +193,12 @@ set currents {
     id_share {0.01 * share_pulse($t)}
 }
 
+# The drive run goes on 4 ns past a kick at ct at 16 ns, whose ring at
+# 3.1 GHz decays 15 dB/ns
+set ring [format {0.02 * exp(-%.8g * $s) * sin(2 * acos(-1.0) * 3.1e9 * $s)} [expr {15e9 * log(10.0) / 20.0}]]
+set kick [kick_columns 16e-9 2e-3 $ring]
 set drive_path [write_run lin_drive.txt [run_table $grid \
-        [concat [ports $drive_emf [output_for $drive_emf 10.7]] $nodes $currents]]]
+        [concat [ports $drive_emf [output_for $drive_emf 10.7]] $nodes $currents $kick]]]
 
 # Device peaks: d2 - s2 = 1.0 + 1.6 cos reaches 2.6 V, d1 - s1 1.8 V, d3 1.4 V
 test lin-1.1 {output, PAE and stress with the worst device first} -body {
@@ -211,11 +216,39 @@ test lin-1.2 {the same stress with the worst device last} -body {
 
 foreach {name offset} {high 1.0 low -1.0} {
     set emf [emf_at [expr {-7.7 + $offset}]]
-    set path [write_run lin_$name.txt [run_table $grid [ports $emf [output_for $emf 10.7]]]]
+    set path [write_run lin_$name.txt [run_table $grid [concat [ports $emf [output_for $emf 10.7]] $kick]]]
     test lin-2.$name "a drive 1 dB $name of 4 dBm less the gain is refused" -body {
         figures::lin $high_path $path [case devices_worst_first.txt]
     } -returnCodes error -match glob -result [format {drive run at %.1f* dBm, not at 4 dBm less the gain (-7.700 dBm)} [expr {-7.7 + $offset}]]
 }
+
+test lin-3.1 {the decay of the ringing after the kick} -body {
+    set lines [figures::lin $high_path $drive_path [case devices_worst_first.txt]]
+    list [near [figure $lines kick_decay_db_ns] 15.0 0.5] [string match {# kick 2.0 mA at 15.99* ns, ringing at 3.1* GHz*} [lindex $lines end]]
+} -result {ok 1}
+
+# After the kick the output doubles and d2 - s2 peaks at 3.2 V; neither counts
+test lin-3.2 {the drive figures stop where the kick starts} -body {
+    set after [run_table $grid [concat [ports $drive_emf [output_for $drive_emf 10.7]] $nodes $kick {
+        v(outp) {($t > 16e-9 ? 2.0 : 1.0) * $::drive_output * cos($::w * $t + 0.7)}
+        v(outn) {-($t > 16e-9 ? 2.0 : 1.0) * $::drive_output * cos($::w * $t + 0.7)}
+        v(d2) {($t > 16e-9 ? 1.8 : 1.2) + 1.3 * cos($::w * $t + 0.5)}
+    }]]
+    set lines [figures::lin $high_path [write_run lin_after.txt $after] [case devices_worst_first.txt]]
+    list [near [figure $lines pout_dbm] 3.0 0.02] [near [figure $lines pae_pct] 8.451 0.03] \
+            [near [figure $lines vds_max_v] 2.6 0.005]
+} -result {ok ok ok}
+
+test lin-3.3 {a kick that leaves ct alone is refused} -body {
+    set path [write_run lin_silent.txt [run_table $grid \
+            [concat [ports $drive_emf [output_for $drive_emf 10.7]] $nodes [kick_columns 16e-9 2e-3 0.0]]]]
+    figures::lin $high_path $path [case devices_worst_first.txt]
+} -returnCodes error -match glob -result {no response to the kick at v(xdut.ct): *}
+
+test lin-3.4 {a drive run with no kick is refused} -body {
+    set path [write_run lin_unkicked.txt [run_table $grid [concat [ports $drive_emf [output_for $drive_emf 10.7]] $nodes]]]
+    figures::lin $high_path $path [case devices_worst_first.txt]
+} -returnCodes error -match glob -result {no column "i(vkick)" in the table; present: *}
 
 # Device lists
 

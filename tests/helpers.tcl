@@ -115,3 +115,17 @@ proc write_run {name table {folder ""}} {
     close $channel
     return $path
 }
+
+# A common-mode kick at ct, as run_table columns: the kick current, a
+# trapezoid from at with 10 ps edges and 50 ps at its peak, and v(xdut.ct),
+# which repeats at f0 and 2 f0 and has the response added after the kick.
+# The response is an expression in $s, the time since the kick's end.
+proc kick_columns {at peak response} {
+    set end [expr {$at + 70e-12}]
+    set since [format {($t - %.12g)} $end]
+    set turn {2 * acos(-1.0) * 2.45e9 * $t}
+    return [list \
+            i(vkick) [format {%.12g * max(0.0, min(1.0, ($t - %.12g) / 10e-12, (%.12g - $t) / 10e-12))} $peak $at $end] \
+            v(xdut.ct) [format {1.45 + 0.1 * cos(2 * %s + 0.3) + 0.02 * cos(%s - 1.1) + ($t > %.12g ? %s : 0.0)} \
+                    $turn $turn $end [string map [list {$s} $since] $response]]]
+}
