@@ -9,13 +9,17 @@
 
 xdut inp inn outp outn vdd vss iref lg pd cutsail
 
-.save v(supply) i(vvdd_meter) i(viref_meter) i(l.xdut.xlfp.l1) i(l.xdut.xlfn.l1)
+.save v(supply) i(vvdd_meter) i(viref_meter) i(l.xdut.xlfeed.la) i(l.xdut.xlfeed.lb)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 6.4p 40n 0 6.4p
-wrdata idle_on.txt v(supply) i(vvdd_meter) i(viref_meter) i(l.xdut.xlfp.l1) i(l.xdut.xlfn.l1)
+
+* each side's current from ct down its half of the feed spiral
+let feed_p = -i(l.xdut.xlfeed.la)
+let feed_n = i(l.xdut.xlfeed.lb)
+wrdata idle_on.txt v(supply) i(vvdd_meter) i(viref_meter) feed_p feed_n
 
 * Power-down from its own operating point. Asserting pd in the first run
 * leaves a slow sub-uA tail as the cascode nodes charge, which is not the leakage.
@@ -23,7 +27,9 @@ alterparam pd_from=1
 alterparam pd_to=1
 reset
 tran 6.4p 40n 0 6.4p
-wrdata idle_pd.txt v(supply) i(vvdd_meter) i(viref_meter) i(l.xdut.xlfp.l1) i(l.xdut.xlfn.l1)
+let feed_p = -i(l.xdut.xlfeed.la)
+let feed_n = i(l.xdut.xlfeed.lb)
+wrdata idle_pd.txt v(supply) i(vvdd_meter) i(viref_meter) feed_p feed_n
 .endc
 
 .end

@@ -1,7 +1,6 @@
 * Cutsail outnet: loss from the drains into the 100 ohm differential load at 2.45 GHz
 
-.include src/coil.sp
-.include src/outnet.sp
+.include src/cutsail.sp
 
 * supply and return through the package
 vsupply supply 0 {vdd}
@@ -18,9 +17,8 @@ voutn outn 0 dc 0 portnum 2 z0 50
 idp vss dp dc 0 ac 1m 0
 idn vss dn dc 0 ac 1m 180
 
-* the feed coils of src/cutsail.sp
-xlfp ct dp coil l=4.7n
-xlfn ct dn coil l=4.7n
+* the feed spiral of src/cutsail.sp
+xlfeed dp dn ct vss coilct l={l_feed}
 xdut dp dn ct outp outn vdd vss outnet
 
 .control

@@ -552,21 +552,23 @@ rect m3 [expr {$x_ccas - 12}] [lindex $bar_vss 0] [expr {$x_ccas - 7}] [expr {$y
 # coupled 1.4 fF into gp against 0.1 fF from dp into gn. Each drops onto its
 # coupling MIM just above the plate contacts, because a via4 over them breaks
 # Magic's MIM contact width rule.
-set cin_w 4.6
+set cin_w 10.2
+set cin_l 3.2
 set y_cin_upper 28.0
 set y_cin_lower 23.2
 set y_bridge 21.1
 set y_drop [expr {$y_cc + 15.8}]
 set x_drop [expr {$rail_x + 22.6}]
-place cin1 0 $y_cin_upper 0 sky130::sky130_fd_pr__cap_mim_m3_1 cin1 w $cin_w l 3.2
-place cin2 0 $y_cin_lower 1 sky130::sky130_fd_pr__cap_mim_m3_1 cin2 w $cin_w l 3.2
+place cin1 0 $y_cin_upper 0 sky130::sky130_fd_pr__cap_mim_m3_1 cin1 w $cin_w l $cin_l
+place cin2 0 $y_cin_lower 1 sky130::sky130_fd_pr__cap_mim_m3_1 cin2 w $cin_w l $cin_l
 rect m3 [expr {-$x_ccas + 7}] [lindex $bar_vss 0] [expr {-$rail_x - 0.5}] [lindex $bar_vss 1]
 foreach side {-1 1} {
     # the generator's bottom plate strip starts 0.43 um out from the capacitor
     set x_spine [expr {$side * ($cin_w / 2 + 0.43)}]
-    set x_near [expr {$side * 5.0}]
+    set x_outer [expr {$side * ($cin_w / 2 + 4.3)}]
+    set x_near [expr {$side * ($cin_w / 2 + 2.7)}]
     set x_far [expr {$side * $x_drop}]
-    rect m4 [expr {min($x_spine, $side * 6.6)}] [expr {$y_bridge - 0.8}] [expr {max($x_spine, $side * 6.6)}] [expr {$y_cin_upper + 1.4}]
+    rect m4 [expr {min($x_spine, $x_outer)}] [expr {$y_bridge - 0.8}] [expr {max($x_spine, $x_outer)}] [expr {$y_cin_upper + 1.4}]
     rect m4 [expr {$x_far - 0.8}] [expr {$y_drop - 1.1}] [expr {$x_far + 0.8}] [expr {$y_drop + 0.7}]
     rect m5 [expr {min($x_near, $x_far) - 0.8}] [expr {$y_bridge - 0.8}] [expr {max($x_near, $x_far) + 0.8}] [expr {$y_bridge + 0.8}]
     rect m5 [expr {$x_far - 0.8}] [expr {$y_drop - 0.8}] [expr {$x_far + 0.8}] $y_bridge

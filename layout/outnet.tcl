@@ -1,8 +1,10 @@
 # Cutsail output network, drawn with the sky130A device generators
 
 # device sizes, in um
-set cap_w 20
-set cap_l 20
+set cap_w 21
+set cap_l 21
+set tune_w 12.5
+set tune_l 3
 set shunt_w 1.41
 set shunt_l 2
 set center_w 5.73
@@ -135,6 +137,28 @@ foreach side {-1 1} drain {dp dn} output {outp outn} name {p n} {
     # shunt's lower pad down to the tap strip
     set pad [expr {$shunt_w / 2.0 - 0.05}]
     rect m1 [expr {$xs - $pad}] $y_tap [expr {$xs + $pad}] [expr {$y_shunt - $shunt_l / 2.0 - 0.2}]
+}
+
+# Drain tuning capacitor: two halves in antiparallel, stacked on the axis
+# under the output capacitors, where the center-tap lead has ended. As in
+# the core's input capacitor, the upper half has its top plate reached from
+# the left and the lower one, mirrored, from the right, so each drain has one
+# top and one bottom plate on its own side.
+#
+# The halves are drawn wide and low. Each side's metal4 spine then lies under
+# its output capacitor's top plate and goes straight up into it, and the pair
+# keeps the kit's 1.2 um spacing between MIM bottom plates (1.3 um drawn) to
+# the output capacitors and to the vss pad without moving the tap.
+set y_tune_upper [expr {-$cap_l / 2.0 - 1.7 - $tune_l / 2.0}]
+set y_tune_lower [expr {$y_tune_upper - $tune_l - 1.7}]
+place cdp 0 $y_tune_upper 0 sky130::sky130_fd_pr__cap_mim_m3_1 cdp w $tune_w l $tune_l
+place cdn 0 $y_tune_lower 1 sky130::sky130_fd_pr__cap_mim_m3_1 cdn w $tune_w l $tune_l
+foreach side {-1 1} {
+    # the generator's bottom plate strip starts 0.43 um out from the capacitor
+    set x0 [expr {$side * ($tune_w / 2.0 + 0.43)}]
+    set x1 [expr {$side * ($tune_w / 2.0 + 2.43)}]
+    rect m4 [expr {min($x0, $x1)}] [expr {$y_tune_lower - $tune_l / 2.0 - 0.14}] \
+        [expr {max($x0, $x1)}] [expr {-$cap_l / 2.0 + 0.5}]
 }
 
 # vss: tap strip under the shunts, up to metal3 in the middle

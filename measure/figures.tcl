@@ -751,7 +751,7 @@ proc figures::idle {on_path pd_path} {
     set on [table::read $on_path]
     set pd [table::read $pd_path]
     set supply [mean_at_end $on v(supply)]
-    foreach {key name} {vdd i(vvdd_meter) iref i(viref_meter) left i(l.xdut.xlfp.l1) right i(l.xdut.xlfn.l1)} {
+    foreach {key name} {vdd i(vvdd_meter) iref i(viref_meter) left feed_p right feed_n} {
         set quiescent($key) [settled_mean $on $name]
     }
     foreach {key name} {vdd i(vvdd_meter) iref i(viref_meter)} {

@@ -11,16 +11,13 @@ xreplica iref vbias vss replica
 xgainsel iref lg sw vss gainsel
 xpdclamp vbias pd vss pdclamp
 
-* Input capacitor across the gates, the shunt arm of the input match with the
-* 10 nH coils. It sits across the pair rather than from each gate to vss, so
-* the common mode does not see the chip ground through it. Two halves in
-* antiparallel give each gate one top and one bottom plate. Each is 32 fF,
-* 12 fF less than half the 6 x 6 um MIM that the match was tuned with,
-* because the wires that reach them add about 5 fF across the gates and
-* 13 fF from each gate to ground. 3.2 um tall, so that the two fit stacked
-* under the decoupling resistors.
-xcin1 gp gn sky130_fd_pr__cap_mim_m3_1 w=4.6 l=3.2
-xcin2 gn gp sky130_fd_pr__cap_mim_m3_1 w=4.6 l=3.2
+* Input capacitor across the gates, with the series coils the input match.
+* It sits across the pair rather than from each gate to vss, so the common
+* mode does not see the chip ground through it. Two halves in antiparallel
+* give each gate one top and one bottom plate. 69 fF each, sized on the
+* extracted gates for the 5.79 nH coils.
+xcin1 gp gn sky130_fd_pr__cap_mim_m3_1 w=10.2 l=3.2
+xcin2 gn gp sky130_fd_pr__cap_mim_m3_1 w=10.2 l=3.2
 
 * supply decoupling, 9.4 pF in six MIMs, damped against the package coil
 xcdec1 vdd dec sky130_fd_pr__cap_mim_m3_1 w=28 l=28

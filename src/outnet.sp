@@ -2,9 +2,14 @@
 
 .subckt outnet dp dn ct outp outn vdd vss
 
-* series capacitors, 0.8 pF, matched with the feed coils to the 100 ohm load
-xcop dp outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcon dn outn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* series capacitors, 0.89 pF, matched with the feed spiral to the 100 ohm load
+xcop dp outp sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcon dn outn sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+
+* Drain tuning, 160 fF across the drains in two halves in antiparallel. The
+* 5.79 nH feed spiral alone is too small for the drains' capacitance.
+xcdp dp dn sky130_fd_pr__cap_mim_m3_1 w=12.5 l=3
+xcdn dn dp sky130_fd_pr__cap_mim_m3_1 w=12.5 l=3
 
 * 740 ohm from each output to ground keeps the output lossy far from the band
 xrshp outp vss vss sky130_fd_pr__res_high_po w=1.41 l=2

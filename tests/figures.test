@@ -779,16 +779,16 @@ set on_columns {
     v(supply) 1.8
     i(vvdd_meter) {0.010 + 0.005 * exp(-$t / 1e-9)}
     i(viref_meter) 100e-6
-    i(l.xdut.xlfp.l1) 4.9e-3
-    i(l.xdut.xlfn.l1) 5.1e-3
+    feed_p 4.9e-3
+    feed_n 5.1e-3
 }
 set on_path [write_run idle_on.txt [run_table $grid_40 $on_columns]]
 set pd_path [write_run idle_pd.txt [run_table $grid_40 {
     v(supply) 1.8
     i(vvdd_meter) 3e-9
     i(viref_meter) 2e-9
-    i(l.xdut.xlfp.l1) 1e-9
-    i(l.xdut.xlfn.l1) 1e-9
+    feed_p 1e-9
+    feed_n 1e-9
 }]]
 
 proc idle_figures {lines} {
@@ -832,9 +832,9 @@ test idle-2.2 {a ramp of 0.2 % passes with the last window's mean} -body {
 
 test idle-2.3 {a side current still ramping is refused} -body {
     set path [write_run idle_side.txt [run_table $grid_40 \
-            [concat $on_columns {i(l.xdut.xlfn.l1) {5.1e-3 * (1 - $t / 500e-9)}}]]]
+            [concat $on_columns {feed_n {5.1e-3 * (1 - $t / 500e-9)}}]]]
     figures::idle $path $pd_path
-} -returnCodes error -match glob -result {i(l.xdut.xlfn.l1) not settled: *}
+} -returnCodes error -match glob -result {feed_n not settled: *}
 
 test idle-2.4 {a run shorter than 20 ns is refused} -body {
     set path [write_run idle_short.txt [run_table [uneven_grid 15e-9 6.4e-12] $on_columns]]

@@ -20,6 +20,9 @@ set rows {
     model_hg_linear dB {0.7 0.6 0.5 0.4 0.3 0.2 0.1}
     model_lg_small dB {0.1 0.2 0.3 0.4 0.5 0.6 0.7}
     model_lg_linear dB {0.7 0.6 0.5 0.4 0.3 0.2 0.1}
+    coil_self_resonance GHz {6 6 6 6 6 6 6}
+    coil_q {} {8 8 8 8 8 8 8}
+    common_mode_kick dB/ns {80 60 65 90 95 100 75}
 }
 set lines [list row,where,value,unit,netlist]
 lappend lines "function_typical,tt,20,dB,configured"
