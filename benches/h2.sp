@@ -21,15 +21,15 @@ tran 6.4p 20n 0 6.4p
 wrdata h2_small.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn)
 
 * Two steps toward 0 dBm out, each from the gain of the run before. The
-* first step stops at 60 ns, where it reads 0.002 to 0.003 dB under an 80 ns
-* run, so the final drive is that much higher and lands closer to 0 dBm.
+* first step stops at 40 ns, where it reads within 0.005 dB of an 80 ns
+* run, so the final drive lands that much closer to or further from 0 dBm.
 shell tclsh $ROOT/measure/figures.tcl drive h2_small.txt 0 drive1.raw
 load drive1.raw
 set drive = $&emf
 setplot tran1
 alter @vinp[sin] = [ 0 $drive 2.45e9 ]
 alter @vinn[sin] = [ 0 -$drive 2.45e9 ]
-tran 6.4p 60n 0 6.4p
+tran 6.4p 40n 0 6.4p
 wrdata h2_step.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn)
 
 shell tclsh $ROOT/measure/figures.tcl drive h2_step.txt 0 drive2.raw

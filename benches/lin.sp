@@ -26,7 +26,8 @@ vkick kick xdut.ct 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 6.4p 80n 0 6.4p
+* the -20 dBm run reads within 0.002 dB of 80 ns at 40 ns
+tran 6.4p 40n 0 6.4p
 wrdata lin_small.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn)
 
 * drive from the gain just measured

@@ -23,15 +23,15 @@ namespace eval model {
     # The fit is trusted up to this far past its highest drive
     variable fit_margin_db 0.5
 
-    # Circuit runs stop at 60 ns. The slowest of them (ff_cold with slow
-    # passives, low gain at the linearity drive) reads within 0.011 dB of an
-    # 80 ns run and still passes the half-run settling test. The drives that
-    # settle sooner stop earlier: -30 dBm and the low-gain -20 dBm run at
-    # 30 ns and the lower drive between at 40 ns, each within 0.008 dB of
-    # 80 ns at every corner. The -20 dBm high-gain run keeps 80 ns, because
-    # its gain sets every other drive.
-    variable circuit_stop 60n
-    variable early_stops {small 30n checked 30n between1 40n}
+    # Circuit runs stop at 40 ns, where the slowest of them moves 0.044 dB
+    # in the half-run settling test and reads within 0.016 dB of 60 ns
+    # (doc/notes/run-length-spiral-coils.md). -30 dBm and the low-gain -20 dBm run
+    # settle sooner and stop at 30 ns. The low-gain run at the linearity
+    # drive creeps for about 100 ns at ss_cold as vbias moves under drive,
+    # and runs 120 ns. The -20 dBm high-gain run keeps 80 ns, because its
+    # gain sets every other drive.
+    variable circuit_stop 40n
+    variable stops {small 30n checked 30n lg_lin 120n}
     variable first_stop 80n
 
     variable modes {hg lg}
@@ -514,7 +514,7 @@ proc model::bench {} {
     variable modes
     variable osdi
     variable circuit_stop
-    variable early_stops
+    variable stops
     variable first_stop
     set folder [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
@@ -537,7 +537,13 @@ proc model::bench {} {
         foreach drive $drives($mode) {
             lassign $drive name dbm
             if {"$mode $name" ne "hg checked"} {
-                set stop [expr {[dict exists $early_stops $name] ? [dict get $early_stops $name] : $circuit_stop}]
+                set stop $circuit_stop
+                foreach key [list ${mode}_$name $name] {
+                    if {[dict exists $stops $key]} {
+                        set stop [dict get $stops $key]
+                        break
+                    }
+                }
                 lappend runs [list circuit_${mode}_$name $mode $dbm $stop]
             }
         }
