@@ -3,19 +3,32 @@
 Cutsail is a 2.45 GHz pseudo-differential class-AB driver for the Wi-Fi transmitter of a network-bridge chip on SKY130. It sits between the upconversion mixer and an external power stage, takes 100 ohm differential in and drives 100 ohm differential out, from a 1.8 V supply. Each side is a common-source nfet_01v8 of 50 fingers under a cascode of the same size, with no tail. A diode replica of the input device, three fingers of 2.5 um fed from a 100 uA reference, sets the gate bias at a mirror ratio of 20, about 2.1 mA a side. The ratio is sized so that the input device conducts for 240 degrees at the high-gain P1dB drive, and because the replica tracks the input device's threshold, the angle follows process and temperature. Every angle quoted here is the share of the period in which the input device's drain current is above 1 % of its peak, the definition the bias is sized to; doc/angle.md also gives the share above 5 % and the angle of the clipped sinusoid with the same ratio of fundamental to DC current, which read differently. The cascode gates sit at 0.84 vdd, from a divider that vbias switches off in power-down, which keeps the input device's drain near the replica's and so holds the current to the replica's ratio over the corners. lg switches two more fingers in beside the replica, for a smaller angle and 2.8 to 3.5 dB less gain. pd clamps the bias line to ground.
 
 ```
-          off-core, lumped             cutsail_core (drawn)                           outnet (drawn), coils lumped
-inp ──10 nH── gp ──┬──1.8p──┬──50Ω── M1p ── M2p ── dp ──┬──0.8p──┬── outp
-                  72f       2.4k       |  vcas: 6k from vdd, 31k to ground    4.3 nH  740Ω
-inn ──10 nH── gn ──┴──1.8p──┼──50Ω── M1n ── M2n ── dn ──┼──0.8p──┼── outn
-                            │          (divider foot switched by vbias)        4.3 nH  740Ω
-                          vbias                                                  └── ct ── 34Ω ── vdd
-iref ── replica (3 x 2.5 um) ── 3k ──┤ 3.2p
-lg ──── gainsel (+2 x 3 um, switched in its source)
+          off-core, lumped               cutsail_core (drawn)                          outnet (drawn), coils lumped
+inp ──5.79 nH── gp ──┬──1.8p──┬──50Ω── M1p ── M2p ── dp ──┬──────┬──0.89p──┬── outp
+                   138f       2.4k      |  vcas: 6k from vdd, 31k to ground    │      160f       740Ω
+inn ──5.79 nH── gn ──┴──1.8p──┼──50Ω── M1n ── M2n ── dn ──┼──────┴──0.89p──┼── outn
+                              │          (divider foot switched by vbias)  feed spiral 5.79 nH
+                            vbias                                          center tap ct ── 34Ω ── vdd
+iref ── replica (3 x 2.6 um) ── 3k ──┤ 3.2p
+lg ──── gainsel (+2 x 3.12 um, switched in its source)
 pd ──── pdclamp (vbias to vss)
 vdd ── on-core decoupling, 9.4 pF with 12 Ω in series ── vss
 ```
 
-The coils are lumped models with a Q of 8 at 2.45 GHz and stay outside the drawn cells. The 72 fF input capacitor across the gates is drawn in cutsail_core. outnet is the drawn part of the output network, a leaf cell beside cutsail_core. It holds the two 0.8 pF output capacitors, the two 740 ohm shunts and the 34 ohm center-tap resistor from vdd to ct, the node from which the feed coils supply both drains. The benches simulate it extracted, together with the extracted core. Only nfet_01v8, cap_mim_m3_1 and res_high_po are used.
+The coils are the only parts outside the drawn cells, as lumped models (next section). The 138 fF input capacitor across the gates is drawn in cutsail_core. outnet is the drawn part of the output network, a leaf cell beside cutsail_core. It holds the two 0.89 pF output capacitors, the 160 fF drain tuning capacitor across the drains, the two 740 ohm shunts and the 34 ohm center-tap resistor from vdd to ct, the center tap of the feed spiral that supplies both drains. The benches simulate both cells extracted. Only nfet_01v8, cap_mim_m3_1 and res_high_po are used.
+
+## Coils
+
+Magic extracts no inductance, so each coil is a lumped model in src/coil.sp, with the design's inductance and the parasitics of the kit spiral nearest at or above it: sky130_fd_pr__ind_03_90 (two 0.76 nH halves), ind_05_125 (two 2.9 nH halves) or ind_05_220 (two 4.96 nH halves), from the kit's spice library. The model copies the kit's topology: the capacitance across the ends with its series resistance, and a capacitance from each end to vss through the substrate resistance. The series loss is then solved so that the whole model, one end grounded, reads a Q of 8 at 2.45 GHz, as the specification asks. For a 5.79 nH coil that is 7.2 ohm, about 0.64 of a bare coil's, because the parasitics already add loss. The feed is one spiral with a center tap (coilct), modelled from the pair's total inductance with half the loss in each half and no coupling between the halves, as in the kit's models.
+
+The self-resonance is where the whole model's reactance crosses zero with one end grounded. The substrate capacitors sit behind kilohms, so grounding them directly would put it far too low. With ind_05_220's parasitics any coil above 5.79 nH resonates under 4.9 GHz, twice the carrier, so no coil of Cutsail is larger than ind_05_125's 5.79 nH. The coils bench (benches/coils.sp) prints every coil's self-resonance and Q, and two rows of signoff/cutsail.toml hold them: coil_self_resonance at 4.9 GHz or more, coil_q within 7.99 to 8.01.
+
+| coil | file | inductance | kit parasitics | self-resonance | Q at 2.45 GHz | acts as, at 2.45 GHz |
+|---|---|---|---|---|---|---|
+| input coils, inp to gp and inn to gn | src/cutsail.sp | 5.79 nH each | ind_05_125 | 6.51 GHz | 8.00 | 6.70 nH |
+| feed spiral, dp to dn, center tap ct | src/cutsail.sp | 5.79 nH in all | ind_05_125 | 6.51 GHz | 8.00 | 6.70 nH |
+
+The self-resonance and Q are from the coils bench (`signoff sim signoff/cutsail.toml coils --corner tt`), the effective inductance from the same model's reactance. The coils are ideal in temperature and process, so every corner reads the same.
 
 ## Layout
 
@@ -23,10 +36,10 @@ The coils are lumped models with a Q of 8 at 2.45 GHz and stay outside the drawn
 
 layout/cutsail_core.tcl draws cutsail_core in Magic from the kit's device generators. It takes 27,537 um2, the figure cutsail_core.area_um2 of the LVS check in `signoff run signoff/cutsail_core.toml --only drc,lvs,pex,lef` on commit dc260af (2026-12-22). The input devices sit in one row, interdigitated p n n p outwards from the middle and mirrored, so both sides share a centroid, with dummies at both ends; the replica and the gainsel fingers sit at that centroid in the same row. The cascodes take the same slots in the row above. The coupling MIMs, bias and gate resistors, the cascode gate divider and its MIM, the replica filter, the clamp, the switch and the supply decoupling surround them, with substrate taps. The nine ports are pins on metal, each made a port in the subcircuit's order, and the nets that benches probe (cp, cn, sw, casb, vbias) and the gate nodes are labelled in the top cell. Drain, source and vss wires are sized for 20 mA of peak drain current a side as if it were DC, the largest peak at P1dB in doc/angle.md. `make layout` writes the GDS and the LEF abstract (build/layout/cutsail_core.lef, nine PINs and the rest as obstruction) under build/, and doc/layout.png is written from the GDS by layout/png.py (`make layout-png`).
 
-The input capacitor is drawn as two halves of 5.47 x 3.2 um in antiparallel, each with half the capacitance of the 6 x 6 um MIM it replaces, stacked on the axis above the cascode row so that each gate has one top plate and one bottom plate. gp and gn reach them on metal5 bridges that are mirror images of each other. Each bridge rises from its coupling MIM's top plate, crosses its own side's drain bus and runs in to the capacitor 2.6 um above the dn bus. At that height the dn bus couples 0.6 fF into gp and dp 0.07 fF into gn, against 1.4 and 0.1 fF with the bridges 1.2 um above the bus. The bridges add about 13 fF from each gate to ground and 4.7 fF between the gates, which moves the input match down by about 70 MHz. On commit dc260af at tt (`signoff sim` of sparam and gain on the extracted core), the best match moved from 2.47 to 2.40 GHz, the worst S11 in the band rose from -19.6 to -16.2 dB and the gain at -20 dBm fell from 12.57 to 12.32 dB. The figures under Results are from the run before the capacitor was drawn.
+The input capacitor is drawn as two halves of 10.2 x 3.2 um (69 fF each) in antiparallel, stacked on the axis above the cascode row so that each gate has one top plate and one bottom plate. gp and gn reach them on metal5 bridges that are mirror images of each other. Each bridge rises from its coupling MIM's top plate, crosses its own side's drain bus and runs in to the capacitor 2.6 um above the dn bus. At that height the dn bus couples 0.56 fF into gp and dp 0.06 fF into gn (Magic's extraction of the drawn core). The wiring adds about 7.7 fF between the gates and 12 to 13 fF from each gate to ground, which the capacitor's size takes into account.
 
 signoff/cutsail_core.toml (kind analog) holds the core to zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match in netgen, a LEF that signoff's lef check finds true of the layout, and function_extracted at every corner. 
-layout/outnet.tcl draws outnet (2,574 um2) from the same generators, mirrored about the pair's axis. The dp capacitor is placed on the left and the dn capacitor on the right, each with its top plate on the drain and its bottom plate on the output, which runs down on metal3 with the shunt beside it. The three center-tap resistors sit on the axis above the capacitors, with vdd on their upper pads and ct on their lower pads, and ct runs down between the capacitors on metal4. A substrate tap strip under the shunts carries vss. The drain and output lines are 4 um wide for the 20 mA peak, and so is the center-tap lead, which carries the DC of both sides (about 8 mA at the linearity drive). The script writes the GDS and the LEF abstract, build/layout/outnet.lef, in which every port is a pin.
+layout/outnet.tcl draws outnet (2,722 um2, outnet.area_um2 of its LVS check) from the same generators, mirrored about the pair's axis. The dp output capacitor is placed on the left and the dn one on the right, each with its top plate on the drain and its bottom plate on the output, which runs down on metal3 with the shunt beside it. The drain tuning capacitor sits on the axis under them, as two halves of 12.5 x 3 um in antiparallel like the core's input capacitor, each side reaching its top plate and the other half's bottom plate on one metal4 spine that rises into its output capacitor's top plate. The halves are wide and low because the kit wants 1.2 um between MIM bottom plates and from a bottom plate to other metal3, and square halves left no room above the vss pad. The three center-tap resistors sit on the axis above the capacitors, with vdd on their upper pads and ct on their lower pads, and ct runs down between the capacitors on metal4. A substrate tap strip under the shunts carries vss. The drain and output lines are 4 um wide for the 20 mA peak, and so is the center-tap lead, which carries the DC of both sides (about 8 mA at the linearity drive). The script writes the GDS and the LEF abstract, build/layout/outnet.lef, in which every port is a pin.
 
 | outnet pin | layer | place |
 |---|---|---|
