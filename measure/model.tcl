@@ -507,6 +507,15 @@ proc model::environment {name} {
     return $::env($name)
 }
 
+# A run with twice its stop time, in ns
+proc model::longer {run} {
+    lassign $run name mode dbm stop
+    if {![regexp {^([0-9.]+)n$} $stop -> ns]} {
+        error "run $name: stop $stop is not in ns"
+    }
+    return [list $name $mode $dbm [format %gn [expr {2 * $ns}]]]
+}
+
 # The bench
 # First the -20 dBm high-gain run, which sets the linearity drive, then the
 # other circuit runs, the fit, and the model at every drive.
@@ -549,6 +558,26 @@ proc model::bench {} {
         }
     }
     simulate $folder circuit.sp [circuit_deck $root $header $netlist $runs $circuit_stop] $runs
+
+    # A run that its settling test refuses is run once more, twice as long,
+    # and then must pass. The design's own runs all settle in time; a slip
+    # such as a starved stage may take longer.
+    set again {}
+    foreach run $runs {
+        lassign $run name mode dbm
+        if {[catch {read_point $folder $run $vdd} point]} {
+            if {![string match "*not settled*" $point]} {
+                error $point
+            }
+            lappend again [longer $run]
+        } else {
+            set circuit($mode,[string range $name [string length circuit_${mode}_] end]) $point
+        }
+    }
+    if {[llength $again] > 0} {
+        simulate $folder circuit_again.sp [circuit_deck $root $header $netlist $again $circuit_stop] $again
+        lappend lines "# run again twice as long, unsettled at first: [join [lmap run $again {lindex $run 0}] {, }]"
+    }
 
     # every circuit run read once, then each mode fitted
     set fits [dict create]

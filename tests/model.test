@@ -326,4 +326,14 @@ test spiceinit-1.1 {a missing compiled model is refused} -body {
     removeDirectory model_missing
 } -returnCodes error -result {compiled model /nonexistent/cutsail.osdi is missing (make model)}
 
+# Runs again at twice their stop
+
+test longer-1.1 {a refused run comes back twice as long} -body {
+    list [model::longer {circuit_lg_past1 lg 1.25 40n}] [model::longer {circuit_lg_lin lg -5.9 120n}]
+} -result {{circuit_lg_past1 lg 1.25 80n} {circuit_lg_lin lg -5.9 240n}}
+
+test longer-1.2 {a stop not in ns is refused} -body {
+    model::longer {circuit_hg_lin hg -6.0 4e-8}
+} -returnCodes error -result {run circuit_hg_lin: stop 4e-8 is not in ns}
+
 cleanupTests
