@@ -1,6 +1,6 @@
 # Cutsail
 
-Cutsail is a 2.45 GHz pseudo-differential class-AB driver for the Wi-Fi transmitter of a network-bridge chip on SKY130. It sits between the upconversion mixer and an external power stage, takes 100 ohm differential in and drives 100 ohm differential out, from a 1.8 V supply. Each side is a common-source nfet_01v8 of 50 fingers under a cascode of the same size, with no tail. A diode replica of the input device, three fingers of 2.5 um fed from a 100 uA reference, sets the gate bias at a mirror ratio of 20, about 2.1 mA a side. The ratio is sized so that the input device conducts for 240 degrees at the high-gain P1dB drive, and because the replica tracks the input device's threshold, the angle follows process and temperature. Every angle quoted here is the share of the period in which the input device's drain current is above 1 % of its peak, the definition the bias is sized to; doc/angle.md also gives the share above 5 % and the angle of the clipped sinusoid with the same ratio of fundamental to DC current, which read differently. The cascode gates sit at 0.84 vdd, from a divider that vbias switches off in power-down, which keeps the input device's drain near the replica's and so holds the current to the replica's ratio over the corners. lg switches two more fingers in beside the replica, for a smaller angle and 2.8 to 3.5 dB less gain. pd clamps the bias line to ground.
+Cutsail is a 2.45 GHz pseudo-differential class-AB driver for the Wi-Fi transmitter of a network-bridge chip on SKY130. It sits between the upconversion mixer and an external power stage, takes 100 ohm differential in and drives 100 ohm differential out, from a 1.8 V supply. Each side is a common-source nfet_01v8 of 50 fingers under a cascode of the same size, with no tail. A diode replica of the input device, three fingers of 2.6 um fed from a 100 uA reference, sets the gate bias at a mirror ratio of 19.2, about 2.0 mA a side. The ratio is sized so that the input device conducts for 240 degrees at the high-gain P1dB drive, and because the replica tracks the input device's threshold, the angle follows process and temperature. Every angle quoted here is the share of the period in which the input device's drain current is above 1 % of its peak, the definition the bias is sized to; doc/angle.md also gives the share above 5 % and the angle of the clipped sinusoid with the same ratio of fundamental to DC current, which read differently. The cascode gates sit at 0.84 vdd, from a divider that vbias switches off in power-down, which keeps the input device's drain near the replica's and so holds the current to the replica's ratio over the corners. lg switches two more fingers in beside the replica, for a smaller angle and 2.9 to 3.5 dB less gain. pd clamps the bias line to ground.
 
 ```
           off-core, lumped               cutsail_core (drawn)                          outnet (drawn), coils lumped
@@ -34,7 +34,7 @@ The self-resonance and Q are from the coils bench (`signoff sim signoff/cutsail.
 
 ![cutsail_core layout](doc/layout.png)
 
-layout/cutsail_core.tcl draws cutsail_core in Magic from the kit's device generators. It takes 27,537 um2, the figure cutsail_core.area_um2 of the LVS check in `signoff run signoff/cutsail_core.toml --only drc,lvs,pex,lef` on commit dc260af (2026-12-22). The input devices sit in one row, interdigitated p n n p outwards from the middle and mirrored, so both sides share a centroid, with dummies at both ends; the replica and the gainsel fingers sit at that centroid in the same row. The cascodes take the same slots in the row above. The coupling MIMs, bias and gate resistors, the cascode gate divider and its MIM, the replica filter, the clamp, the switch and the supply decoupling surround them, with substrate taps. The nine ports are pins on metal, each made a port in the subcircuit's order, and the nets that benches probe (cp, cn, sw, casb, vbias) and the gate nodes are labelled in the top cell. Drain, source and vss wires are sized for 20 mA of peak drain current a side as if it were DC, the largest peak at P1dB in doc/angle.md. `make layout` writes the GDS and the LEF abstract (build/layout/cutsail_core.lef, nine PINs and the rest as obstruction) under build/, and doc/layout.png is written from the GDS by layout/png.py (`make layout-png`).
+layout/cutsail_core.tcl draws cutsail_core in Magic from the kit's device generators. It takes 27,537 um2, the figure cutsail_core.area_um2 of the LVS check in `signoff run signoff/cutsail_core.toml --only drc,lvs,pex,lef` on commit dc260af (2026-12-22), and the same in the two-core CI run of 83f0d73 with the larger input capacitor. The input devices sit in one row, interdigitated p n n p outwards from the middle and mirrored, so both sides share a centroid, with dummies at both ends; the replica and the gainsel fingers sit at that centroid in the same row. The cascodes take the same slots in the row above. The coupling MIMs, bias and gate resistors, the cascode gate divider and its MIM, the replica filter, the clamp, the switch and the supply decoupling surround them, with substrate taps. The nine ports are pins on metal, each made a port in the subcircuit's order, and the nets that benches probe (cp, cn, sw, casb, vbias) and the gate nodes are labelled in the top cell. Drain, source and vss wires are sized for 20 mA of peak drain current a side as if it were DC, the largest peak at P1dB in doc/angle.md. `make layout` writes the GDS and the LEF abstract (build/layout/cutsail_core.lef, nine PINs and the rest as obstruction) under build/, and doc/layout.png is written from the GDS by layout/png.py (`make layout-png`).
 
 The input capacitor is drawn as two halves of 10.2 x 3.2 um (69 fF each) in antiparallel, stacked on the axis above the cascode row so that each gate has one top plate and one bottom plate. gp and gn reach them on metal5 bridges that are mirror images of each other. Each bridge rises from its coupling MIM's top plate, crosses its own side's drain bus and runs in to the capacitor 2.6 um above the dn bus. At that height the dn bus couples 0.56 fF into gp and dp 0.06 fF into gn (Magic's extraction of the drawn core). The wiring adds about 7.7 fF between the gates and 12 to 13 fF from each gate to ground, which the capacitor's size takes into account.
 
@@ -49,7 +49,7 @@ layout/outnet.tcl draws outnet (2,722 um2, outnet.area_um2 of its LVS check) fro
 | vdd | metal4 | top, over the center-tap resistors |
 | vss | metal3 | bottom edge, on the axis |
 
-signoff/cutsail_core.toml (kind analog) holds the core to zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match in netgen, and function_extracted at every corner. signoff/outnet.toml holds outnet to the same DRC and LVS, signoff's LEF check, and the row output_network_loss at every corner: the loss from the drains into the 100 ohm differential load at 2.45 GHz, with the feed coils, which reads 1.30 to 1.76 dB extracted (worst at ff_cold). signoff/cutsail.toml runs every row of the whole circuit with both cells extracted from these layouts.
+signoff/cutsail_core.toml (kind analog) holds the core to zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match in netgen, and function_extracted at every corner. signoff/outnet.toml holds outnet to the same DRC and LVS, signoff's LEF check, and the row output_network_loss at every corner: the loss from the drains into the 100 ohm differential load at 2.45 GHz, with the feed spiral, which reads 1.30 to 1.74 dB extracted (worst at ff_cold). signoff/cutsail.toml runs every row of the whole circuit with both cells extracted from these layouts.
 
 ## Model
 
@@ -62,90 +62,80 @@ phi(u)  = b0 + b1 u + b2 u^2 + b3 ln(1 + c u^3)
 
 The u and u^2 terms carry the expansion of class AB and the logarithm the compression, which bends over at the knee c. With no square root and no division by a signal, the model is regular at zero drive, where ngspice finds its operating point. Each mode has its own nine parameters, and lg and pd switch between them as they switch the circuit, at half the supply. The input is 100 ohm differential and the output is the voltage into a matched 100 ohm load, from twice that behind 100 ohm. `make model` compiles it with OpenVAF to build/model/cutsail.osdi, which ngspice loads with `osdi` in its .spiceinit.
 
-The model bench (`measure/model.tcl`, a command bench of signoff/cutsail.toml) fits the model at each corner to the whole circuit with cutsail_core and outnet extracted from their layouts. A command bench's $SIGNOFF_NETLIST holds only the cells in its `cell` key, so the bench lists both, and it stops if either is missing. It first runs the circuit at -20 dBm in high gain, which sets the linearity drive (4 dBm less that gain). It then runs both modes at -30 dBm, which fixes the gain and the mode step, at two drives between -20 dBm and the linearity drive, and at four drives past the linearity drive (2.5 to 10 dB past it in high gain, 3.5 to 14 dB in low gain, because low gain compresses about 4 dB later). No fit drive lies within 0.5 dB of either checked drive, and the bench prints them. The -30 dBm point is weighted ten to one, the knee c is taken from a grid of 20 a decade, and the other coefficients by least squares. The bench then runs the fitted model at every drive and prints the model's output error at -20 dBm and at the linearity drive in both modes, as magnitudes. Its 18 transients of the whole circuit take about 4 minutes a corner: the first, at -20 dBm, runs 80 ns, and the other 17 stop at 60 ns, where the slowest of them reads within 0.011 dB of an 80 ns run (doc/notes/model-run-length.md).
+The model bench (`measure/model.tcl`, a command bench of signoff/cutsail.toml) fits the model at each corner to the whole circuit with cutsail_core and outnet extracted from their layouts. A command bench's $SIGNOFF_NETLIST holds only the cells in its `cell` key, so the bench lists both, and it stops if either is missing. It first runs the circuit at -20 dBm in high gain, which sets the linearity drive (4 dBm less that gain). It then runs both modes at -30 dBm, which fixes the gain and the mode step, at two drives between -20 dBm and the linearity drive, and at four drives past the linearity drive (2.5 to 10 dB past it in high gain, 3.5 to 14 dB in low gain, because low gain compresses about 4 dB later). No fit drive lies within 0.5 dB of either checked drive, and the bench prints them. The -30 dBm point is weighted ten to one, the knee c is taken from a grid of 20 a decade, and the other coefficients by least squares. The bench then runs the fitted model at every drive and prints the model's output error at -20 dBm and at the linearity drive in both modes, as magnitudes. Its 18 transients of the whole circuit take about 4 minutes a corner: the first, at -20 dBm, runs 80 ns, the low-gain run at the linearity drive 120 ns, because its bias creeps for about 100 ns at ss_cold, and the others 30 or 40 ns, each passing the bench's settling test (doc/notes/run-length-spiral-coils.md).
 
-Outside its fit drives the model is not trusted, and the records never run it past its highest fit drive. It has no memory at the envelope, so two-tone products hold only as far as the circuit has none at the beat frequency. It carries no harmonics, noise or supply current, and its input is an exact 100 ohm, where the circuit's S11 is -13.6 dB at worst.
+Outside its fit drives the model is not trusted, and the records never run it past its highest fit drive. It has no memory at the envelope, so two-tone products hold only as far as the circuit has none at the beat frequency. It carries no harmonics, noise or supply current, and its input is an exact 100 ohm, where the circuit's S11 is -8.3 dB at worst.
 
 ## Results
 
-Every figure below is from the whole circuit with cutsail_core extracted from its layout (capacitance only) and the off-core networks as schematic, or from the model fitted to it, from the run of `bash .ci/run` on a clean clone of commit f750c6c on 2026-12-22 (`signoff run signoff/cutsail.toml`, SIGNOFF PASS, and `signoff run signoff/cutsail_core.toml`, SIGNOFF PASS). The worst corner is named where the row holds at every corner; the seven corners are the five locked ones and the two passives crossings of signoff/cutsail.toml (ss_hot_passives_low, ff_cold_passives_high). [doc/datasheet.md](doc/datasheet.md) gives every figure with its minimum, typical and maximum over the corners, its source and its run, with plots, for the engineer who integrates Cutsail.
+Every figure below is from the whole circuit with cutsail_core and outnet extracted from their layouts (capacitance only) and the coils as the lumped spiral models above, or from the model fitted to it. They come from the run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 83f0d73 on 2026-12-22, whose rows all passed (`signoff run signoff/cutsail.toml`, spec 20 of 20; signoff/cutsail_core.toml and signoff/outnet.toml SIGNOFF PASS). Its fault input_fingers failed to give a value at three corners, which the next commit mended in the model bench alone (doc/notes/run-length-spiral-coils.md), and the CI run of the tree as it stands reads every figure here the same. The worst corner is named where the row holds at every corner; the seven corners are the five locked ones and the two passives crossings of signoff/cutsail.toml (ss_hot_passives_low, ff_cold_passives_high). [doc/datasheet.md](doc/datasheet.md) has not been rerun since the coils were modelled as spirals and still gives the design with bare coils (signoff/pending).
 
 | row | specification | tt | worst corner |
 |---|---|---|---|
-| func.hg_gain_db, woken from power-down | at least 8 dB | 12.57 dB | 10.55 dB at ss_hot |
-| gain.hg_db at -20 dBm | at least 8 dB | 12.57 dB | 10.54 dB at ss_hot |
-| gain.step_db, high to low gain | 2 to 4.5 dB | 3.15 dB | 2.78 dB at ff_cold_passives_high, 3.45 dB at ss_cold |
-| lin.pout_dbm at 4 dBm less the gain | at least 3 dBm | 3.80 dBm | 3.40 dBm at ss_hot_passives_low |
-| lin.vds_max_v | at most 1.98 V | 1.41 V | 1.55 V at ff_cold |
-| sparam.mu_dm_hg, 0.5 to 8 GHz | at least 1.05 | 1.149 | 1.130 at ss_hot |
-| sparam.mu_cm_hg | at least 1.05 | 1.168 | 1.131 at ff_cold_passives_high |
-| sparam.mu_dm_lg | at least 1.05 | 1.149 | 1.127 at ss_hot |
-| sparam.mu_cm_lg | at least 1.05 | 1.200 | 1.184 at ff_cold_passives_high |
-| sparam.s11_max_db, 2.40 to 2.50 GHz | at most -7 dB | -19.6 dB | -13.6 dB at ss_hot_passives_low |
-| h2.hd2_dbc at 0 dBm output, 30 mismatch samples | at most -30 dBc | -52.97 dBc worst sample (sample 20) | tt only |
-| idle.pq_mw, replica and reference included | at most 30 mW | 7.70 mW | tt only |
-| lin.pae_pct (stretch) | at least 15 % | 14.97 %, not met | tt only |
+| func.hg_gain_db, woken from power-down | at least 8 dB | 11.05 dB | 8.82 dB at ss_hot |
+| gain.hg_db at -20 dBm | at least 8 dB | 11.04 dB | 8.82 dB at ss_hot |
+| gain.step_db, high to low gain | 2 to 4.5 dB | 3.20 dB | 2.89 dB at ff_cold_passives_high, 3.53 dB at ss_cold |
+| lin.pout_dbm at 4 dBm less the gain | at least 3 dBm | 3.89 dBm | 3.50 dBm at ss_hot_passives_low |
+| lin.vds_max_v | at most 1.98 V | 1.31 V | 1.45 V at ff_cold |
+| sparam.mu_dm_hg, 0.5 to 8 GHz | at least 1.05 | 1.096 | 1.076 at ss_hot |
+| sparam.mu_cm_hg | at least 1.05 | 1.211 | 1.211 at tt |
+| sparam.mu_dm_lg | at least 1.05 | 1.094 | 1.075 at ss_hot |
+| sparam.mu_cm_lg | at least 1.05 | 1.212 | 1.212 at tt |
+| sparam.s11_max_db, 2.40 to 2.50 GHz | at most -7 dB | -9.31 dB | -8.33 dB at ss_hot_passives_low |
+| h2.hd2_dbc at 0 dBm output, 30 mismatch samples | at most -30 dBc | -53.49 dBc worst sample (sample 20) | tt only |
+| idle.pq_mw, replica and reference included | at most 30 mW | 7.40 mW | tt only |
+| lin.pae_pct (stretch) | at least 15 % | 14.72 %, not met | tt only |
 | idle.ipd_ua (stretch) | at most 20 uA | | 0.016 uA at ff_hot |
-| model.hg_small_err_db, model against extracted | at most 1 dB | 0.041 dB | 0.041 dB at tt |
-| model.hg_lin_err_db | at most 1 dB | 0.140 dB | 0.140 dB at tt |
-| model.lg_small_err_db | at most 1 dB | 0.012 dB | 0.031 dB at ff_cold |
-| model.lg_lin_err_db | at most 1 dB | 0.046 dB | 0.448 dB at ss_cold |
-| cutsail_core func.hg_gain_db (function_extracted) | at least 8 dB | 12.57 dB | 10.55 dB at ss_hot |
+| model.hg_small_err_db, model against extracted | at most 1 dB | 0.029 dB | 0.029 dB at tt |
+| model.hg_lin_err_db | at most 1 dB | 0.182 dB | 0.182 dB at tt |
+| model.lg_small_err_db | at most 1 dB | 0.006 dB | 0.017 dB at ff_cold |
+| model.lg_lin_err_db | at most 1 dB | 0.117 dB | 0.597 dB at ss_hot |
+| coils.srf_ghz, every coil (project's own) | at least 4.9 GHz | 6.51 GHz | 6.51 GHz, every corner |
+| coils.q, every coil (project's own) | 7.99 to 8.01 | 8.00 | 8.00, every corner |
+| lin.kick_decay_db_ns, common-mode kick under drive (project's own) | at least 20 dB/ns | 81.7 dB/ns | 60.4 dB/ns at ss_hot |
+| cutsail_core func.hg_gain_db (function_extracted) | at least 8 dB | 11.07 dB | 8.90 dB at ss_hot |
+| outnet.loss_db (outnet, project's own) | at most 1.85 dB | 1.49 dB | 1.74 dB at ff_cold |
 
-Not met: the stretch row pae, 0.03 % short at tt, which is printed and gates nothing. signoff/pending, which CI prints, is empty: every binding row is met and every part of the specification is built.
+The common mode rings at no frequency after the kick at any corner: the response at ct dies as an exponential, 60 to 104 dB/ns, so the row holds it far from a ring at 2.6 GHz with a Q of 3.5, which would read 20 dB/ns. Not met: the stretch row pae, 0.28 % short at tt, which is printed, gates nothing and stands in signoff/pending. The coils cost about 1.8 dB of gain at tt against the bare coils of the landed design (12.80 dB), because a 5.79 nH series coil steps the source up less than the 10 nH one did, and the smaller feed spiral loses more. The gain row at ss_hot keeps 0.82 dB and the linearity row 0.50 dB.
 
-The re-bias for 240 degrees (1 % share) at P1dB costs power. The first cut, biased for 240 degrees at the linearity drive, drew 5.08 mW at idle and reached 17.0 % PAE at the linearity drive (schematic with estimated wire loads); the extracted core now draws 7.70 mW at idle and reaches 14.97 % PAE, just under the 15 % stretch limit. In return the gain at -20 dBm at tt went from 11.74 dB (first cut, schematic) to 12.57 dB (extracted).
+Every large-signal figure here is from transients at a 64th of a period. With the spiral coils' parasitics these readings move with the step (lin.pout_dbm at tt 3.87 dBm at T/64, 4.03 dBm at T/256), finer steps reading higher, so the output rows are judged on the low side (doc/notes/time-step-spiral-coils.md).
 
 The figures against the budget of the architecture, at tt unless named:
 
 | quantity | budget | now | |
 |---|---|---|---|
-| quiescent current, each side, high gain | about 2.2 mA | 2.06 mA, 1.68 mA at ss_cold, 2.49 mA at ff_hot (idle) | met |
-| high-gain gain at -20 dBm | 10.8 dB, 8.5 dB at ss_hot | 12.57 dB, 10.54 dB at ss_hot | met |
-| mode step | 3.0 dB, 2.5 to 4.0 dB | 3.15 dB, 2.78 to 3.45 dB | met |
-| output at the linearity drive | 4.5 dBm, 3.3 dBm at ss_cold | 3.80 dBm, 3.40 dBm at ss_hot_passives_low | short of 4.5 dBm at tt |
-| peak Vds | 1.6 V, 1.85 V at ff_cold | 1.41 V, 1.55 V at ff_cold | met |
-| least mu | 1.3, 1.1 worst | 1.149, 1.127 at ss_hot | short of 1.3 at tt |
-| S11 | -12 dB, -8 dB worst | -19.6 dB, -13.6 dB worst | met |
-| HD2, worst sample | -35 dBc | -52.97 dBc | met |
-| quiescent power | 10 mW | 7.70 mW | met |
-| PAE | 14 to 16 % | 14.97 % | met |
+| quiescent current, each side, high gain | about 2.2 mA | 1.98 mA, 2.40 mA at ff_hot (idle) | met |
+| high-gain gain at -20 dBm | 10.8 dB, 8.5 dB at ss_hot | 11.04 dB, 8.82 dB at ss_hot | met |
+| mode step | 3.0 dB, 2.5 to 4.0 dB | 3.20 dB, 2.89 to 3.53 dB | met |
+| output at the linearity drive | 4.5 dBm, 3.3 dBm at ss_cold | 3.89 dBm, 3.50 dBm at ss_hot_passives_low | short of 4.5 dBm at tt |
+| peak Vds | 1.6 V, 1.85 V at ff_cold | 1.31 V, 1.45 V at ff_cold | met |
+| least mu | 1.3, 1.1 worst | 1.094, 1.075 at ss_hot (differential) | short of 1.3 at tt and of 1.1 at ss_hot |
+| S11 | -12 dB, -8 dB worst | -9.31 dB, -8.33 dB worst | short of -12 dB at tt |
+| HD2, worst sample | -35 dBc | -53.49 dBc | met |
+| quiescent power | 10 mW | 7.40 mW | met |
+| PAE | 14 to 16 % | 14.72 % | met |
 | power-down current | 1 uA at ff_hot | 0.016 uA | met |
-| wake-up | 300 ns, 400 ns at ss | func at 470 ns within 0.0020 dB of a 1.5 us run at tt, ss_cold, ss_hot, ff_cold and ff_cold_passives_high (`make wake`, doc/wake.md) | met |
-| conduction angle at the high-gain P1dB drive, 1 % share | 240 degrees, within 15 | 240.3 degrees at tt, 232.8 to 251.5 over the corners (`make angle`, doc/angle.md) | met |
-| conduction angle at the low-gain P1dB drive, 1 % share | under the high-gain angle | 213.6 to 222.9 degrees, under it at every corner | met |
-| CI run time | under 30 min on 8 cores, under 120 min on 2 | 22.3 min for the whole `bash .ci/run` on 8 cores; 84.5 min pinned to 2 cores before the shorter runs below, about 66 min after them (estimate) | met |
+| wake-up | 300 ns, 400 ns at ss | doc/wake.md is from the design with bare coils and not rerun (signoff/pending) | not rerun |
+| conduction angle at the high-gain P1dB drive, 1 % share | 240 degrees, within 15 | 232.0 degrees at tt, 226.5 to 244.5 over the corners (`make angle`, doc/angle.md, extracted) | met |
+| conduction angle at the low-gain P1dB drive, 1 % share | under the high-gain angle | 210.5 to 217.8 degrees, under it at every corner | met |
+| CI run time | under 30 min on 8 cores, under 120 min on 2 | 53.1 min for the whole `bash .ci/run` pinned to 2 cores on a clean clone of 83f0d73 | met |
 
-The output at the linearity drive stays under the budget because the stage there is flat rather than expanding: at 2 mA a side the gain at 4 dBm less the gain is within 0.6 dB of its -20 dBm value, and below it at every corner but ss_cold. It keeps 0.40 dB over the 3 dBm limit at the worst corner, under the 0.5 dB we aimed to keep. The least mu is under the budget's 1.3 because the common mode of a tailless pair sees the 0.5 nH package ground coil, which the 34 ohm center-tap resistor damps only partly. doc/notes/ keeps the design failures met on the way, with their causes and fixes, and doc/design_review.rst the review of the plan with the run that covers each finding.
+The output at the linearity drive stays under the budget because the stage there is flat rather than expanding. The least mu is now set by the differential mode at 8 GHz, where the drain tuning capacitor leaves the output port nearly lossless, and the input match is held a little off (-9.3 dB at tt) on purpose, because a 5.79 nH coil into the gates' high real part gives more gain unmatched than matched (doc/notes/kit-spiral-coils.md). The common mode, which the 0.5 nH package ground coil used to limit, now reads 1.21 at worst. doc/notes/ keeps the design failures met on the way, with their causes and fixes, and doc/design_review.rst the review of the plan with the run that covers each finding.
 
-Bench run times at tt on the extracted core, read from the run folders of the same run (`make times`; h2 is one mismatch sample):
+Bench run times at tt, read from the run folders of the same two-core CI run (`make times`; h2 is one mismatch sample). They are wall times with the three configurations sharing the two cores, so a bench that ran beside another reads up to twice its CPU time (func ran beside the core's own func).
 
 | bench | run time (s) |
 |---|---|
-| func | 125 |
-| gain | 35 |
-| lin | 41 |
-| sparam | 2 |
-| h2 | 57 |
+| coils | 0 |
+| func | 251 |
+| gain | 22 |
+| lin | 36 |
+| sparam | 1 |
+| h2 | 33 |
 | idle | 13 |
-| model | 331 |
+| model | 198 |
 
-On the first extracted core func took 123 s and lin 37 s, against 7 s and 3 s on the schematic: Magic extracts each finger as its own device, 244 devices against the schematic's 35. The model bench runs 18 transients of the whole circuit a corner, so it is the longest bench, and the fault that it catches runs it again at every corner. The whole `bash .ci/run` took 22.3 min on 8 cores (128 CPU minutes), of which the signoff run of signoff/cutsail.toml took 746 s for its rows and 421 s for its two faults. Before the shorter runs below, pinned to two cores (`taskset -c 0,1 bash .ci/run`), it took 84 min 31 s and 137 CPU minutes.
-
-### Shorter runs
-
-The run times above are from before three cuts in run length, each measured from the benches' own tables and none dropping a corner, sample, row, fault or check. Each bench was run before and after at tt and at ss_hot on a shared 8-core machine, one run each, so the times carry about 10 % of noise (h2 is the CPU time of one sample, from 10 samples at tt and 2 at ss_hot).
-
-| bench | cut | tt before (s) | tt after (s) | ss_hot before (s) | ss_hot after (s) | figures, before and after |
-|---|---|---|---|---|---|---|
-| model | circuit runs after the first stop at 60 ns, not 80 ns ([note](doc/notes/model-run-length.md)) | 414 | 299 | 373 | 273 | drives unchanged at all seven corners, every figure within 0.0072 dB except hg_lin_err_db at ff_cold (0.0707 to 0.0536 dB) |
-| model, fault input_fingers | the same | | | 227 | 178 | hg_lin_err_db 2.690 to 2.691 dB, still caught |
-| func | read at 470 ns, not 550 ns ([note](doc/notes/func-run-length.md)) | 142 | 124 | 159 | 123 | 12.5694 to 12.5693 dB at tt, 10.5447 to 10.5430 dB at ss_hot |
-| h2 | the -20 dBm run stops at 20 ns and the first step at 60 ns ([note](doc/notes/h2-run-length.md)) | 67 | 43 | 71 | 41 | worst sample -54.3828 to -54.3827 dBc, every hd2_dbc within 0.010 dB, output 0.0037 to 0.0141 dB under 0 dBm, against 0.0070 to 0.0158 dB |
-
-The tolerance held was 0.02 dB for powers, gains and the model figures and 0.2 dB for hd2. The benches gain, lin, sparam and idle are unchanged. ngspice's KLU solver was tried and not taken (doc/notes/klu-solver.md).
-
-Scaled by these ratios, the CI run comes to about 104 CPU minutes, 33 less than before: 10 from the model bench in the rows, 8 from the fault input_fingers, 10 from h2 and 4 from func in both configurations. Replaying its runs two at a time in signoff's order, with the same overheads as the 2-core run, gives about 66 minutes on two cores, still over the 60 minutes aimed at. Both figures are estimates, not a run. The 2-core time is set by the seven model bench runs, in the rows and again in the fault, which go four rounds deep on two cores.
+Magic extracts each finger as its own device, 218 transistors in the core against the schematic's 35, which sets these times. The model bench runs 18 transients of the whole circuit a corner, and the fault that it catches runs it again at every corner. On the design with bare coils the whole run took 84.5 min pinned to two cores, and three cuts in run length brought it to about 66 min (an estimate, doc/notes/model-run-length.md, doc/notes/func-run-length.md, doc/notes/h2-run-length.md). With the spiral coils a run was on course for over 60 min, and a fourth cut (doc/notes/run-length-spiral-coils.md) shortened the model bench's circuit runs to 40 ns with one rerun, twice as long, of any run still settling, and gain's runs, lin's -20 dBm run and h2's first step to 40 ns. Every figure moved by 0.0013 dB or less, hd2_dbc by 0.009 dB and the model figures by 0.026 dB at most. The whole run then took 53.1 min on two cores. ngspice's KLU solver was tried earlier and not taken (doc/notes/klu-solver.md).
 
 ## Records
 
@@ -160,6 +150,8 @@ Scaled by these ratios, the CI run comes to about 104 CPU minutes, 33 less than 
 | doc/twotone.md | `make twotone` | model, fitted at tt | IM3 and OIP3 in both modes, tones at 2.445 and 2.455 GHz |
 | doc/compression.md | `make compression` | extracted core and model at tt | the whole circuit from -30 to 4 dBm in 1 dB steps, both modes, with the supply current and PAE at each drive, beside the model at the same drives |
 | doc/datasheet.md | `make datasheet` | all of the above | every figure with its minimum, typical and maximum over the corners, from the last signoff run and the records, with plots |
+
+Of these only doc/angle.md has been run again since the coils were modelled as the kit's spirals. The others, and the datasheet, still describe the design with bare coils, and signoff/pending lists them.
 
 The angle, absolute-maximum and compression records name their run by its commit and corners. `make angle` and `make overdrive` take their corners from CORNERS_ANGLE and CORNERS_OVERDRIVE (all seven unless given, for example `make overdrive CORNERS_OVERDRIVE=tt,ff_cold JOBS=2`), and a record of fewer corners says that it is partial. The datasheet refuses a record that lacks a corner.
 

@@ -30,3 +30,5 @@ The first six were run on the extracted core of the landed design with the new c
 | 8. drain capacitor 2 x 12.5 x 3 um | | 21 um | 160 fF | 8.85 dB (gain.hg_db) | -8.33 dB | 3.50 dBm | 14.74 % | 226.5 to 244.5 | kept |
 
 The gain row at ss_hot is the one with least margin, as expected, and the lin row at ss_hot and ss_hot_passives_low has 0.5 dB. The angle window holds with today's bias, low in it at ss_cold; the low-gain angle is under the high-gain one at every corner.
+
+On the two-core CI run of a clean clone of 83f0d73, every row of the specification is met at the seven corners with both cells extracted: gain.hg_db 8.82 dB at worst (ss_hot), the mode step 2.89 to 3.53 dB, lin.pout_dbm 3.50 dBm at worst (ss_hot_passives_low), peak Vds 1.45 V, mu 1.075 at worst (differential, low gain, ss_hot, at 8 GHz), S11 -8.33 dB at worst, HD2 -53.49 dBc at the worst of 30 samples, 7.40 mW at idle. The stretch PAE row reads 14.72 % at tt, under its 15 %, and stands in signoff/pending. The coils read 6.51 GHz and Q 8.00, the kick's response dies at 60.4 dB/ns at worst and outnet loses 1.74 dB at worst (ff_cold).
