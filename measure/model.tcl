@@ -394,6 +394,11 @@ proc model::failure_lines {failures title none} {
 # that ngspice ignores, because a card that does not match the compiled
 # model would otherwise run with the defaults.
 proc model::simulate {folder deck_name text runs} {
+    finish [start $folder $deck_name $text $runs]
+}
+
+# ngspice started on a deck in the background: its deck, log and runs
+proc model::start {folder deck_name text runs} {
     set folder [file normalize $folder]
     set path [file join $folder $deck_name]
     set channel [open $path w]
@@ -406,23 +411,84 @@ proc model::simulate {folder deck_name text runs} {
     set log [file join $folder [file rootname $deck_name].log]
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $deck_name > $log 2>@1} message]
+    set status [catch {open |[list ngspice -b $deck_name >& $log] w} channel]
     cd $here
     if {$status} {
-        error "ngspice on $deck_name failed: $message (log in $log)"
+        error "ngspice on $deck_name failed: $channel (log in $log)"
+    }
+    return [dict create channel $channel folder $folder deck $deck_name log $log runs $runs]
+}
+
+# Waits for a started ngspice and checks its log and tables
+proc model::finish {job} {
+    dict with job {}
+    if {[catch {close $channel} message]} {
+        error "ngspice on $deck failed: $message (log in $log)"
     }
     set channel [open $log r]
     set text [read $channel]
     close $channel
     foreach line [split $text \n] {
         if {[regexp {^\s*Error} $line] || [regexp {unrecognized parameter} $line]} {
-            error "ngspice on $deck_name: [string trim $line]"
+            error "ngspice on $deck: [string trim $line]"
         }
     }
     foreach run $runs {
         if {![file exists [file join $folder [lindex $run 0].txt]]} {
-            error "ngspice on $deck_name wrote no table for run [lindex $run 0] (log in $log)"
+            error "ngspice on $deck wrote no table for run [lindex $run 0] (log in $log)"
         }
+    }
+}
+
+# Runs split in two lists of about equal simulated time, the longest placed
+# first, each onto the list with less time so far. A run without its own
+# stop takes the default stop.
+proc model::halves {runs stop} {
+    set timed {}
+    foreach run $runs {
+        set run_stop [lindex $run 3]
+        if {$run_stop eq ""} {
+            set run_stop $stop
+        }
+        if {![regexp {^([0-9.]+)n$} $run_stop -> ns]} {
+            error "run [lindex $run 0]: stop $run_stop is not in ns"
+        }
+        lappend timed [list $ns $run]
+    }
+    set lists {{} {}}
+    set totals {0 0}
+    foreach item [lsort -real -decreasing -index 0 $timed] {
+        lassign $item ns run
+        set side [expr {[lindex $totals 1] < [lindex $totals 0] ? 1 : 0}]
+        lset totals $side [expr {[lindex $totals $side] + $ns}]
+        set runs_now [lindex $lists $side]
+        lappend runs_now $run
+        lset lists $side $runs_now
+    }
+    return $lists
+}
+
+# The circuit runs in two ngspice processes at once, each a deck of its own
+# (NAME_1.sp and NAME_2.sp). Each run sets its drive and mode and resets, so
+# a run reads the same in either deck. Both processes are waited for before
+# an error of either is raised.
+proc model::simulate_halves {folder name deck_proc runs stop} {
+    set jobs {}
+    set index 0
+    foreach half [halves $runs $stop] {
+        incr index
+        if {[llength $half] > 0} {
+            lappend jobs [start $folder ${name}_$index.sp [{*}$deck_proc $half $stop] $half]
+        }
+    }
+    set errors {}
+    foreach job $jobs {
+        if {[catch {finish $job} message]} {
+            lappend errors $message
+        }
+    }
+    if {[llength $errors] > 0} {
+        error [join $errors "; "]
     }
 }
 
@@ -557,7 +623,8 @@ proc model::bench {} {
             }
         }
     }
-    simulate $folder circuit.sp [circuit_deck $root $header $netlist $runs $circuit_stop] $runs
+    set deck_proc [list circuit_deck $root $header $netlist]
+    simulate_halves $folder circuit $deck_proc $runs $circuit_stop
 
     # A run that its settling test refuses is run once more, twice as long,
     # and then must pass. The design's own runs all settle in time; a slip
@@ -575,7 +642,7 @@ proc model::bench {} {
         }
     }
     if {[llength $again] > 0} {
-        simulate $folder circuit_again.sp [circuit_deck $root $header $netlist $again $circuit_stop] $again
+        simulate_halves $folder circuit_again $deck_proc $again $circuit_stop
         lappend lines "# run again twice as long, unsettled at first: [join [lmap run $again {lindex $run 0}] {, }]"
     }
 

@@ -336,4 +336,50 @@ test longer-1.2 {a stop not in ns is refused} -body {
     model::longer {circuit_hg_lin hg -6.0 4e-8}
 } -returnCodes error -result {run circuit_hg_lin: stop 4e-8 is not in ns}
 
+# Two decks at once
+
+test halves-1.1 {runs split by simulated time, the longest first} -body {
+    set runs {{a hg -30 30n} {b hg -10} {c lg -30 30n} {d lg -5 120n} {e hg -5} {f lg 0}}
+    lmap half [model::halves $runs 40n] {lmap run $half {lindex $run 0}}
+} -result {{d a} {b e f c}}
+
+test halves-1.2 {one run fills one list and leaves the other empty} -body {
+    model::halves {{a hg -30 80n}} 40n
+} -result {{{a hg -30 80n}} {}}
+
+test halves-1.3 {a stop not in ns is refused} -body {
+    model::halves {{a hg -30} {b hg -20 4e-8}} 40n
+} -returnCodes error -result {run b: stop 4e-8 is not in ns}
+
+test simulate_halves-1.1 {two decks write every table, each run reading as in one deck} -setup {
+    set card ".model envelope cutsail hg_a0=1.45 hg_a1=2 hg_a2=-30 hg_b0=2.7 hg_b1=3 lg_a0=1 lg_a1=1 lg_b0=2 lg_b1=2"
+    set runs {{model_hg hg -10.0 20n} {model_lg lg -10.0 20n} {model_hg_small hg -30.0 20n}}
+    set one [model_run model_one $card $runs]
+    set two [makeDirectory model_two]
+    model::spiceinit $two $::osdi
+} -body {
+    model::simulate_halves $two model [list model::model_deck $card 1.8] $runs 20n
+    set result [lsort [glob -tails -directory $two model_*.sp]]
+    foreach run $runs {
+        set name [lindex $run 0]
+        set a [dict get [curve::point [table::read [file join $one $name.txt]]] pout_dbm]
+        set b [dict get [curve::point [table::read [file join $two $name.txt]]] pout_dbm]
+        lappend result [expr {abs($a - $b) < 1e-9 ? "same" : "$a $b"}]
+    }
+    set result
+} -cleanup {
+    removeDirectory model_one
+    removeDirectory model_two
+} -result {model_1.sp model_2.sp same same same}
+
+test simulate_halves-1.2 {a deck that fails is reported once both have ended} -setup {
+    set folder [makeDirectory model_halves_bad]
+    model::spiceinit $folder $::osdi
+} -body {
+    set runs {{model_hg hg -10.0 20n} {model_lg lg -10.0 20n}}
+    model::simulate_halves $folder model [list model::model_deck ".model envelope cutsail hg_a4=1" 1.8] $runs 20n
+} -cleanup {
+    removeDirectory model_halves_bad
+} -returnCodes error -result {ngspice on model_1.sp: unrecognized parameter (hg_a4) - ignored; ngspice on model_2.sp: unrecognized parameter (hg_a4) - ignored}
+
 cleanupTests
