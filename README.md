@@ -62,13 +62,13 @@ phi(u)  = b0 + b1 u + b2 u^2 + b3 ln(1 + c u^3)
 
 The u and u^2 terms carry the expansion of class AB and the logarithm the compression, which bends over at the knee c. With no square root and no division by a signal, the model is regular at zero drive, where ngspice finds its operating point. Each mode has its own nine parameters, and lg and pd switch between them as they switch the circuit, at half the supply. The input is 100 ohm differential and the output is the voltage into a matched 100 ohm load, from twice that behind 100 ohm. `make model` compiles it with OpenVAF to build/model/cutsail.osdi, which ngspice loads with `osdi` in its .spiceinit.
 
-The model bench (`measure/model.tcl`, a command bench of signoff/cutsail.toml) fits the model at each corner to the whole circuit with cutsail_core and outnet extracted from their layouts. A command bench's $SIGNOFF_NETLIST holds only the cells in its `cell` key, so the bench lists both, and it stops if either is missing. It first runs the circuit at -20 dBm in high gain, which sets the linearity drive (4 dBm less that gain). It then runs both modes at -30 dBm, which fixes the gain and the mode step, at two drives between -20 dBm and the linearity drive, and at four drives past the linearity drive (2.5 to 10 dB past it in high gain, 3.5 to 14 dB in low gain, because low gain compresses about 4 dB later). No fit drive lies within 0.5 dB of either checked drive, and the bench prints them. The -30 dBm point is weighted ten to one, the knee c is taken from a grid of 20 a decade, and the other coefficients by least squares. The bench then runs the fitted model at every drive and prints the model's output error at -20 dBm and at the linearity drive in both modes, as magnitudes. Its 18 transients of the whole circuit take about 4 minutes a corner: the first, at -20 dBm, runs 80 ns, the low-gain run at the linearity drive 120 ns, because its bias creeps for about 100 ns at ss_cold, and the others 30 or 40 ns, each passing the bench's settling test (doc/notes/run-length-spiral-coils.md).
+The model bench (`measure/model.tcl`, a command bench of signoff/cutsail.toml) fits the model at each corner to the whole circuit with cutsail_core and outnet extracted from their layouts. A command bench's $SIGNOFF_NETLIST holds only the cells in its `cell` key, so the bench lists both, and it stops if either is missing. It first runs the circuit at -20 dBm in high gain, which sets the linearity drive (4 dBm less that gain). It then runs both modes at -30 dBm, which fixes the gain and the mode step, at two drives between -20 dBm and the linearity drive, and at four drives past the linearity drive (2.5 to 10 dB past it in high gain, 3.5 to 14 dB in low gain, because low gain compresses about 4 dB later). No fit drive lies within 0.5 dB of either checked drive, and the bench prints them. The -30 dBm point is weighted ten to one, the knee c is taken from a grid of 20 a decade, and the other coefficients by least squares. The bench then runs the fitted model at every drive and prints the model's output error at -20 dBm and at the linearity drive in both modes, as magnitudes. Its 18 transients of the whole circuit take about 4 minutes a corner on two cores: the first, at -20 dBm, runs 80 ns, and the other 17 then run in two ngspice processes at once, split so that each simulates about the same time; the low-gain run at the linearity drive runs 120 ns, because its bias creeps for about 100 ns at ss_cold, and the others 30 or 40 ns, each passing the bench's settling test (doc/notes/run-length-spiral-coils.md).
 
 Outside its fit drives the model is not trusted, and the records never run it past its highest fit drive. It has no memory at the envelope, so two-tone products hold only as far as the circuit has none at the beat frequency. It carries no harmonics, noise or supply current, and its input is an exact 100 ohm, where the circuit's S11 is -8.3 dB at worst.
 
 ## Results
 
-Every figure below is from the whole circuit with cutsail_core and outnet extracted from their layouts (capacitance only) and the coils as the lumped spiral models above, or from the model fitted to it. They come from the run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 83f0d73 on 2026-12-22, whose rows all passed (`signoff run signoff/cutsail.toml`, spec 20 of 20; signoff/cutsail_core.toml and signoff/outnet.toml SIGNOFF PASS). Its fault input_fingers failed to give a value at three corners, which the next commit mended in the model bench alone (doc/notes/run-length-spiral-coils.md), and the CI run of the tree as it stands reads every figure here the same. The worst corner is named where the row holds at every corner; the seven corners are the five locked ones and the two passives crossings of signoff/cutsail.toml (ss_hot_passives_low, ff_cold_passives_high). [doc/datasheet.md](doc/datasheet.md) has not been rerun since the coils were modelled as spirals and still gives the design with bare coils (signoff/pending).
+Every figure below is from the whole circuit with cutsail_core and outnet extracted from their layouts (capacitance only) and the coils as the lumped spiral models above, or from the model fitted to it. They come from the run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 40fb98b on 2026-12-22, in which all three configurations read SIGNOFF PASS (signoff/cutsail.toml spec 20 of 20 and both faults caught; signoff/cutsail_core.toml and signoff/outnet.toml). Its values.csv of each configuration is the same, value for value, as those of the two-core CI runs of 83f0d73 and cf64279 on the same design. The worst corner is named where the row holds at every corner; the seven corners are the five locked ones and the two passives crossings of signoff/cutsail.toml (ss_hot_passives_low, ff_cold_passives_high). [doc/datasheet.md](doc/datasheet.md) has not been rerun since the coils were modelled as spirals and still gives the design with bare coils (signoff/pending).
 
 | row | specification | tt | worst corner |
 |---|---|---|---|
@@ -118,7 +118,7 @@ The figures against the budget of the architecture, at tt unless named:
 | wake-up | 300 ns, 400 ns at ss | doc/wake.md is from the design with bare coils and not rerun (signoff/pending) | not rerun |
 | conduction angle at the high-gain P1dB drive, 1 % share | 240 degrees, within 15 | 232.0 degrees at tt, 226.5 to 244.5 over the corners (`make angle`, doc/angle.md, extracted) | met |
 | conduction angle at the low-gain P1dB drive, 1 % share | under the high-gain angle | 210.5 to 217.8 degrees, under it at every corner | met |
-| CI run time | under 30 min on 8 cores, under 120 min on 2 | 53.1 min for the whole `bash .ci/run` pinned to 2 cores on a clean clone of 83f0d73 | met |
+| CI run time | under 30 min on 8 cores, under 120 min on 2 | 54.0 min (3237 s) for the whole `bash .ci/run` pinned to 2 cores on a clean clone of 40fb98b | met |
 
 The output at the linearity drive stays under the budget because the stage there is flat rather than expanding. The least mu is now set by the differential mode at 8 GHz, where the drain tuning capacitor leaves the output port nearly lossless, and the input match is held a little off (-9.3 dB at tt) on purpose, because a 5.79 nH coil into the gates' high real part gives more gain unmatched than matched (doc/notes/kit-spiral-coils.md). The common mode, which the 0.5 nH package ground coil used to limit, now reads 1.21 at worst. doc/notes/ keeps the design failures met on the way, with their causes and fixes, and doc/design_review.rst the review of the plan with the run that covers each finding.
 
@@ -127,15 +127,15 @@ Bench run times at tt, read from the run folders of the same two-core CI run (`m
 | bench | run time (s) |
 |---|---|
 | coils | 0 |
-| func | 251 |
-| gain | 22 |
-| lin | 36 |
-| sparam | 1 |
-| h2 | 33 |
+| func | 291 |
+| gain | 48 |
+| lin | 31 |
+| sparam | 3 |
+| h2 | 34 |
 | idle | 13 |
-| model | 198 |
+| model | 226 |
 
-Magic extracts each finger as its own device, 218 transistors in the core against the schematic's 35, which sets these times. The model bench runs 18 transients of the whole circuit a corner, and the fault that it catches runs it again at every corner. On the design with bare coils the whole run took 84.5 min pinned to two cores, and three cuts in run length brought it to about 66 min (an estimate, doc/notes/model-run-length.md, doc/notes/func-run-length.md, doc/notes/h2-run-length.md). With the spiral coils a run was on course for over 60 min, and a fourth cut (doc/notes/run-length-spiral-coils.md) shortened the model bench's circuit runs to 40 ns with one rerun, twice as long, of any run still settling, and gain's runs, lin's -20 dBm run and h2's first step to 40 ns. Every figure moved by 0.0013 dB or less, hd2_dbc by 0.009 dB and the model figures by 0.026 dB at most. The whole run then took 53.1 min on two cores. ngspice's KLU solver was tried earlier and not taken (doc/notes/klu-solver.md).
+Magic extracts each finger as its own device, 218 transistors in the core against the schematic's 35, which sets these times. The model bench runs 18 transients of the whole circuit a corner, and the fault that it catches runs it again at every corner. On the design with bare coils the whole run took 84.5 min pinned to two cores, and three cuts in run length brought it to about 66 min (an estimate, doc/notes/model-run-length.md, doc/notes/func-run-length.md, doc/notes/h2-run-length.md). With the spiral coils a run was on course for over 60 min, and a fourth cut (doc/notes/run-length-spiral-coils.md) shortened the model bench's circuit runs to 40 ns with one rerun, twice as long, of any run still settling, and gain's runs, lin's -20 dBm run and h2's first step to 40 ns. Every figure moved by 0.0013 dB or less, hd2_dbc by 0.009 dB and the model figures by 0.026 dB at most. The whole run then took 53.1 min on two cores (83f0d73). The next, with the model bench's rerun, took 61.0 min, 19 of them in the faults, where signoff runs each fault as one job and the fault input_fingers ran the model bench at the seven corners on one core for 1126 s. The model bench now runs its circuit runs in two ngspice processes at once, which cut that fault to 776 s and the whole run to 54.0 min (40fb98b), every figure the same (doc/notes/run-length-spiral-coils.md). ngspice's KLU solver was tried earlier and not taken (doc/notes/klu-solver.md).
 
 ## Records
 

@@ -30,3 +30,11 @@ The h2 final run was left at 80 ns: at 60 ns its hd2_dbc moved by up to 0.18 dB 
 ## Figures before and after
 
 Against the CI run before these changes (the same design), every figure of gain, lin, h2, sparam, idle and func moved by 0.0013 dB or less (linearity 3.67908 to 3.68036 dBm at ff_cold, hg_gain 13.3918 to 13.3906 dB at ff_cold), hd2_dbc by 0.009 dB at most (worst sample -53.4942 to -53.491 dBc) and the kick's decay by 0.11 dB/ns. The model figures against a model bench at 60 ns (six corners, ss_cold refused there) moved by 0.026 dB at most (lg_lin_err_db at ss_hot, 0.571 to 0.597 dB).
+
+## The fault's run on one core
+
+With the rerun in place, the two-core CI run of a clean clone of cf64279 passed but took 61.0 min (3661 s), over the hour. Its rows took 2466 s and its faults 19 min after them.
+
+Cause: signoff runs each fault as one job. center_tap_bypassed ended in 16 s, and input_fingers then ran the model bench at the seven corners on one core, with the starved stage's longer reruns at tt, ss_cold and ss_hot, for 1126 s while the other core stood idle.
+
+Fix: after its first run, which sets the drives, the model bench runs the other 17 circuit runs in two ngspice processes at once, each a deck of its own, split so that each simulates about the same time (380 and 350 ns). Each run sets its drive and mode and resets, so it reads the same in either deck: at tt the bench's output was the same to the last digit as before (`signoff sim signoff/cutsail.toml model --corner tt`, 128 s against 196 s in CI beside another corner). A rerun of refused runs is split the same way. In the two-core CI run of 40fb98b the fault took 776 s, the rows 2401 s and the whole run 54.0 min (3237 s), and values.csv of each configuration was the same, value for value, as in the runs of 83f0d73 and cf64279.
