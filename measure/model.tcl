@@ -444,26 +444,14 @@ proc model::finish {job} {
 # first, each onto the list with less time so far. A run without its own
 # stop takes the default stop.
 proc model::halves {runs stop} {
-    set timed {}
-    foreach run $runs {
-        set run_stop [lindex $run 3]
-        if {$run_stop eq ""} {
-            set run_stop $stop
-        }
-        if {![regexp {^([0-9.]+)n$} $run_stop -> ns]} {
-            error "run [lindex $run 0]: stop $run_stop is not in ns"
-        }
-        lappend timed [list $ns $run]
-    }
+    set timed [lmap run $runs {list [stop_ns $run $stop] $run}]
     set lists {{} {}}
     set totals {0 0}
     foreach item [lsort -real -decreasing -index 0 $timed] {
         lassign $item ns run
         set side [expr {[lindex $totals 1] < [lindex $totals 0] ? 1 : 0}]
         lset totals $side [expr {[lindex $totals $side] + $ns}]
-        set runs_now [lindex $lists $side]
-        lappend runs_now $run
-        lset lists $side $runs_now
+        lset lists $side end+1 $run
     }
     return $lists
 }
@@ -474,14 +462,18 @@ proc model::halves {runs stop} {
 # an error of either is raised.
 proc model::simulate_halves {folder name deck_proc runs stop} {
     set jobs {}
+    set errors {}
     set index 0
     foreach half [halves $runs $stop] {
         incr index
         if {[llength $half] > 0} {
-            lappend jobs [start $folder ${name}_$index.sp [{*}$deck_proc $half $stop] $half]
+            if {[catch {start $folder ${name}_$index.sp [{*}$deck_proc $half $stop] $half} job]} {
+                lappend errors $job
+            } else {
+                lappend jobs $job
+            }
         }
     }
-    set errors {}
     foreach job $jobs {
         if {[catch {finish $job} message]} {
             lappend errors $message
@@ -573,13 +565,22 @@ proc model::environment {name} {
     return $::env($name)
 }
 
+# A run's stop time in ns, the default stop where the run gives none
+proc model::stop_ns {run {stop ""}} {
+    lassign $run name mode dbm run_stop
+    if {$run_stop eq ""} {
+        set run_stop $stop
+    }
+    if {![regexp {^([0-9.]+)n$} $run_stop -> ns]} {
+        error "run $name: stop $run_stop is not in ns"
+    }
+    return $ns
+}
+
 # A run with twice its stop time, in ns
 proc model::longer {run} {
-    lassign $run name mode dbm stop
-    if {![regexp {^([0-9.]+)n$} $stop -> ns]} {
-        error "run $name: stop $stop is not in ns"
-    }
-    return [list $name $mode $dbm [format %gn [expr {2 * $ns}]]]
+    lassign $run name mode dbm
+    return [list $name $mode $dbm [format %gn [expr {2 * [stop_ns $run]}]]]
 }
 
 # The bench
