@@ -68,7 +68,7 @@ Outside its fit drives the model is not trusted, and the records never run it pa
 
 ## Results
 
-Every figure below is from the whole circuit with cutsail_core and outnet extracted from their layouts (capacitance only) and the coils as the lumped spiral models above, or from the model fitted to it. They come from the run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 40fb98b on 2026-12-22, in which all three configurations read SIGNOFF PASS (signoff/cutsail.toml spec 20 of 20 and both faults caught; signoff/cutsail_core.toml and signoff/outnet.toml). Its values.csv of each configuration is the same, value for value, as those of the two-core CI runs of 83f0d73 and cf64279 on the same design. The worst corner is named where the row holds at every corner; the seven corners are the five locked ones and the two passives crossings of signoff/cutsail.toml (ss_hot_passives_low, ff_cold_passives_high). [doc/datasheet.md](doc/datasheet.md) has not been rerun since the coils were modelled as spirals and still gives the design with bare coils (signoff/pending).
+Every figure below is from the whole circuit with cutsail_core and outnet extracted from their layouts (capacitance only) and the coils as the lumped spiral models above, or from the model fitted to it. They come from the run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 40fb98b on 2026-12-22, in which all three configurations read SIGNOFF PASS (signoff/cutsail.toml spec 20 of 20 and both faults caught; signoff/cutsail_core.toml and signoff/outnet.toml). Its values.csv of each configuration is the same, value for value, as those of the two-core CI runs of 83f0d73 and cf64279 on the same design, and of fe0d8a5, after a tidying of the model bench's code. The worst corner is named where the row holds at every corner; the seven corners are the five locked ones and the two passives crossings of signoff/cutsail.toml (ss_hot_passives_low, ff_cold_passives_high). [doc/datasheet.md](doc/datasheet.md) has not been rerun since the coils were modelled as spirals and still gives the design with bare coils (signoff/pending).
 
 | row | specification | tt | worst corner |
 |---|---|---|---|
@@ -118,7 +118,7 @@ The figures against the budget of the architecture, at tt unless named:
 | wake-up | 300 ns, 400 ns at ss | doc/wake.md is from the design with bare coils and not rerun (signoff/pending) | not rerun |
 | conduction angle at the high-gain P1dB drive, 1 % share | 240 degrees, within 15 | 232.0 degrees at tt, 226.5 to 244.5 over the corners (`make angle`, doc/angle.md, extracted) | met |
 | conduction angle at the low-gain P1dB drive, 1 % share | under the high-gain angle | 210.5 to 217.8 degrees, under it at every corner | met |
-| CI run time | under 30 min on 8 cores, under 120 min on 2 | 54.0 min (3237 s) for the whole `bash .ci/run` pinned to 2 cores on a clean clone of 40fb98b | met |
+| CI run time | under 30 min on 8 cores, under 120 min on 2 | 54.0 min (3237 s) for the whole `bash .ci/run` pinned to 2 cores on a clean clone of 40fb98b, 55.9 min (3351 s) on fe0d8a5 | met |
 
 The output at the linearity drive stays under the budget because the stage there is flat rather than expanding. The least mu is now set by the differential mode at 8 GHz, where the drain tuning capacitor leaves the output port nearly lossless, and the input match is held a little off (-9.3 dB at tt) on purpose, because a 5.79 nH coil into the gates' high real part gives more gain unmatched than matched (doc/notes/kit-spiral-coils.md). The common mode, which the 0.5 nH package ground coil used to limit, now reads 1.21 at worst. doc/notes/ keeps the design failures met on the way, with their causes and fixes, and doc/design_review.rst the review of the plan with the run that covers each finding.
 
