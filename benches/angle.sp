@@ -17,7 +17,8 @@ set wr_singlescale
 set wr_vecnames
 
 * M1 (p side) is one device in the schematic and one device a finger when
-* extracted, where its drain current is the sum over the fingers.
+* extracted, where its drain current is the sum over the fingers and its
+* threshold the mean.
 shell tclsh $ROOT/measure/figures.tcl fingers cells.spice fingers.raw
 load fingers.raw
 set fingers = ( $&finger )
@@ -37,12 +38,17 @@ foreach mode hg lg
   reset
 
   * reset drops the saves made here, so they follow it
+  save v(vss)
   if $schematic
     save @m.xdut.xcore.xpair.xm1p.msky130_fd_pr__nfet_01v8[id]
+    save @m.xdut.xcore.xpair.xm1p.msky130_fd_pr__nfet_01v8[vth]
+    save v(xdut.xcore.xpair.bp)
   else
     foreach device $fingers
       save @m.xdut.xcore.x{$device}.msky130_fd_pr__nfet_01v8[id]
+      save @m.xdut.xcore.x{$device}.msky130_fd_pr__nfet_01v8[vth]
     end
+    save v(xdut.xcore.xpair_bp)
   end
 
   tran 6.4p 80n 0 6.4p
@@ -57,15 +63,24 @@ foreach mode hg lg
     alter @vinn[sin] = [ 0 -$drive 2.45e9 ]
     tran 6.4p 80n 0 6.4p
 
+    * the post reads the threshold and Vgs at time zero, the operating point
     if $schematic
       let id_m1p = @m.xdut.xcore.xpair.xm1p.msky130_fd_pr__nfet_01v8[id]
+      let vth_m1p = @m.xdut.xcore.xpair.xm1p.msky130_fd_pr__nfet_01v8[vth]
+      let vgs_m1p = v(xdut.xcore.xpair.bp) - v(vss)
     else
       let id_m1p = 0 * time
+      let vth_m1p = 0 * time
+      let count = 0
       foreach device $fingers
         let id_m1p = id_m1p + @m.xdut.xcore.x{$device}.msky130_fd_pr__nfet_01v8[id]
+        let vth_m1p = vth_m1p + @m.xdut.xcore.x{$device}.msky130_fd_pr__nfet_01v8[vth]
+        let count = count + 1
       end
+      let vth_m1p = vth_m1p / count
+      let vgs_m1p = v(xdut.xcore.xpair_bp) - v(vss)
     end
-    wrdata angle_{$mode}_last.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn) id_m1p
+    wrdata angle_{$mode}_last.txt v(inp) v(inn) i(vinp) i(vinn) v(outp) v(outn) id_m1p vth_m1p vgs_m1p
 
     shell tclsh $ROOT/measure/figures.tcl search angle_{$mode}_small.txt angle_{$mode}_last.txt angle_{$mode}_history.txt drive.raw
     load drive.raw

@@ -178,3 +178,329 @@ alone, listed here as C1.
        angle measured there.
      - As R10. The record gives each corner's input and output P1dB and
        the -20 dBm gain they are taken against.
+
+Third review, after the specification was built
+------------------------------------------------
+
+The built design was read as netlists, records and plots and run on a clean
+clone, and plan steps 4 and 5 were then read against it. The first draft of
+step 4 took the damping resistors off the DC path to gain efficiency, and
+R14 to R17 show why the damping stays. In this table and the next, figures
+in the last column come from the two-core CI run of 40fb98b, with
+cutsail_core and outnet extracted from their layouts and the coils as the
+kit-spiral models, unless the row names another run. The single-ended
+variant of plan step 5 is not built yet, so R18 to R20 have no test or run
+so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R14
+     - Removing the center-tap resistor saves no supply power. In the CI run
+       of f750c6c (extracted, bare coils) the supply gave 15.1 mW at tt and
+       the linearity drive for 2.26 mW added, a PAE of 14.97 %. The 8.2 mA
+       there is set by the mirror and the drive, so without the 34 ohm its
+       2.3 mW only moves into M2. Without the shunts as well the gain would
+       rise about 0.28 dB and the drive fall by as much, which leaves the
+       output near 3.8 dBm and the PAE near 15.2 %, not the 18 to 19 % the
+       draft expected.
+     - high
+     - Keep the damping. The stretch row is worked through the DC current at
+       the pinned output and through the input power, and each attempt is
+       recorded.
+     - lin.pae_pct at tt, the stretch row pae: 14.72 %, 0.28 % short. It
+       gates nothing and stands in signoff/pending as pae_stretch (R22).
+       The attempts are in doc/notes/pae-feed-coil.md (feed coil and
+       replica against the angle's spread, bare coils) and
+       doc/notes/kit-spiral-coils.md (the retune for the spiral coils, with
+       the PAE at tt of each attempt).
+   * - R15
+     - A center tap on vdd would undo the common-mode damping. vdd already
+       has 9.4 pF and 12 ohm to vss beside the 1 nH package loop, about
+       13 ohm from 2.6 to 4.5 GHz, so the common-mode branch would fall from
+       about 50 ohm of series loss to about 17. A 10 ohm center-tap resistor
+       once gave mu_cm 0.98 (doc/notes/common-mode-stability.md). The fault
+       center_tap_bypassed would also stop applying, and a fault that cannot
+       run fails CI.
+     - high
+     - Keep a series resistor in the center-tap lead, drawn in outnet
+       (34 ohm from vdd to ct), and keep the fault aimed at it.
+     - mu_common_hg at the seven corners, least 1.211 at tt. The fault
+       tests/faults/center_tap_bypassed.patch wires the feed spiral's center
+       tap straight to vdd and is caught by mu_common_hg in
+       signoff/cutsail.toml.
+   * - R16
+     - The center-tap drop also limits M2's stress under overdrive. It grows
+       with drive, to about 0.44 V at the high-gain P1dB drive at ff_cold.
+       Without it M2 would peak near 1.85 to 1.9 V at the linearity drive at
+       ff_cold, and near 2.2 V at P1dB.
+     - high
+     - Keep it. Record the absolute maximum input at every corner and give
+       it in the datasheet.
+     - device_stress (lin.vds_max_v) at the seven corners, 1.45 V at worst
+       (ff_cold). `make overdrive` (doc/overdrive.md) gives the absolute
+       maximum input at every corner, and the datasheet takes its rating
+       from it. That record was made at 271d2ab on the design with bare
+       coils and has not been rerun on the retuned networks (signoff/pending,
+       records). There ff_cold was safe up to -3.94 dBm, 2.50 dB past its
+       P1dB against the 3 dB aimed for (signoff/pending, overdrive_ff_cold,
+       and doc/notes/overdrive-ff-cold.md).
+   * - R17
+     - The output shunts cannot become an on-chip frequency-selective
+       damper. At 0.5 GHz each output sees 0.8 pF in series with the feed
+       coil, and without the shunts \|Sdd22\| is about 0.995 and mu about
+       1.005. A series RC is high-pass and loads the band, and a series RL
+       would need about 120 nH to save most of the 0.28 dB, far more than
+       any on-chip coil.
+     - medium
+     - Keep the shunts (740 ohm) and draw them in outnet.
+     - mu_differential_hg and mu_differential_lg over 0.5 to 8 GHz at the
+       seven corners: least 1.076 and 1.075, both at ss_hot, the low-gain
+       one at 8 GHz. doc/notes/band-edge-mu.md and doc/notes/mu-after-rebias.md
+       hold the shunts' history.
+   * - R18
+     - The single-ended secondary on chip vss carries the even-harmonic
+       return. About 1 to 1.7 mA of common mode at 4.9 GHz, some 40 % of it
+       through the 0.5 nH vss coil (j15 ohm), moves chip vss by 6 to 11 mV
+       in series with the output, -35 to -30 dBc before mismatch.
+     - high
+     - The secondary's cold end gets its own pin sg with its own package
+       model, the center tap a bypass that is low at twice the carrier, and
+       the interwinding capacitance is swept from half to twice its
+       published figure.
+     - None yet. The single-ended variant is not built yet, and
+       signoff/pending lists it under cutsail_se. Its HD2 over 30 mismatch
+       samples and the recorded sweep come with it.
+   * - R19
+     - The balun's reflected load is k squared times the ideal. A 2:1 balun
+       at k 0.7 reflects about 100 ohm, not 200. Tuning each winding alone
+       over-couples the pair, and a lossless hand solution gives
+       124 - j50 ohm at the drains, about 2 dB short, with ss_hot near
+       8.4 dB.
+     - medium
+     - Set the turns and the tuning from the drain impedance read from
+       simulation.
+     - None yet. The single-ended variant is not built yet, and
+       signoff/pending lists it under cutsail_se. Its gain at ss_hot comes
+       with it.
+   * - R20
+     - The single-ended variant's common mode has no port. The center tap
+       terminates the drains' common mode inside the circuit, a one-port has
+       no mu, and the mu from the differential input to the single-ended
+       output holds for one common-mode source only. None of these sees the
+       package-coil loop that the 34 ohm resistor fixed.
+     - medium
+     - Three checks: the two-port mu, the input's common mode against loads
+       of unit reflection around the circle, and a transient kick at the
+       center tap that must decay.
+     - None yet. The single-ended variant is not built yet, and
+       signoff/pending lists it under cutsail_se. Its sparam and kick
+       benches at every corner come with it.
+   * - R21
+     - CI on two cores was near its limit. A clean-clone CI run pinned to two
+       cores took 84 min 31 s (137 CPU-minutes) against the 120 minute
+       limit, and the single-ended variant adds about 40 CPU-minutes, which
+       would bring it near 105 minutes.
+     - high
+     - Make the long benches cheaper, to under 60 minutes on two cores in
+       plan step 4 and under 90 with step 5, without dropping any corner,
+       sample, row, fault or check. Searches and sweeps stay make targets.
+     - `taskset -c 0,1 bash .ci/run` on a clean clone: 54.0 min (3237 s) at
+       40fb98b and 55.9 min (3351 s) at fe0d8a5, given in the README with
+       each bench's run time (`make times`). The cuts and the figures before
+       and after are in doc/notes/model-run-length.md,
+       doc/notes/func-run-length.md, doc/notes/h2-run-length.md and
+       doc/notes/run-length-spiral-coils.md. The 90 minute budget of step 5
+       has no run yet, because the single-ended variant is not built
+       (signoff/pending, cutsail_se).
+   * - R22
+     - A missed row was missing from the printed list. The stretch PAE row
+       read 14.97 % against 15 % in the CI run of f750c6c, while
+       signoff/pending was empty.
+     - low
+     - While a stretch row is missed, signoff/pending lists it under a key
+       of the project's own, with its best figure and the reason.
+     - `make signoff`, which `make test` and CI run, prints signoff/pending
+       after the sign-off. It lists pae_stretch with 14.72 % at tt from the
+       CI run and its reason, beside cutsail_se, records and
+       overdrive_ff_cold.
+   * - R23
+     - `make sim` failed on a machine without PDK_ROOT in its environment.
+       The Makefile set PDK_ROOT with ?= but did not export it, so Magic's
+       rc file looked for the kit under HOME and the layout was not drawn.
+     - low
+     - Export it.
+     - Not run. The Makefile now exports PDK_ROOT (default /opt/pdk), but no
+       run of `env -i PATH=... HOME=... make sim` on a fresh clone is
+       recorded. CI does not cover the case, because .ci/run sets PDK_ROOT
+       itself when it is unset.
+   * - R24
+     - The output coupling capacitors were not drawn. The specification
+       lists the coupling capacitors among the drawn parts, yet the 0.8 pF
+       output capacitors, the shunts, the center-tap resistor and the input
+       capacitor were kit devices in no layout.
+     - medium
+     - The input capacitor goes into cutsail_core, and the output network
+       into a drawn leaf, outnet, with its own analog configuration.
+     - signoff/outnet.toml holds outnet to zero DRC errors, an LVS match,
+       the LEF check and the row output_network_loss (at most 1.85 dB) at
+       five corners: 1.49 dB at tt, 1.74 dB at ff_cold. signoff/cutsail.toml
+       lists both cells and runs every row with both extracted. The input
+       capacitor is drawn in cutsail_core, under that cell's DRC and LVS in
+       signoff/cutsail_core.toml.
+   * - R25
+     - The angle's number depends on its definition. The angle record of
+       456bb0f (extracted core, bare coils) gave 240.3 degrees at tt in high
+       gain as the share of the period in which M1's current is above 1 % of
+       its peak. The same waveform reads 216.1 degrees above 5 %, 202.5
+       above 10 %, and 224.3 for the ideal clipped sinusoid with the same
+       ratio of fundamental to DC current (8.16 mA to 5.89 mA). In low gain
+       the 1 % share was 217.5 and the clipped sinusoid 234.7, so even the
+       order of the two modes depends on the definition.
+     - medium
+     - Keep the 1 % share that the bias is sized to, and state it wherever
+       the angle is quoted. The angle record also gives the 5 % share and
+       the clipped-sinusoid angle at every corner and mode.
+     - `make angle` (doc/angle.md) gives the three readings at every corner
+       and mode. At 6b8d6b2 it read 232.0 degrees at tt in high gain above
+       1 %, 210.5 above 5 % and 220.0 by the clipped sinusoid (extracted).
+       Known answers in tests/figures.test: angle-1.1 to angle-1.6 (the 1 %
+       share), clipped-1.1 to clipped-1.4 (the clipped sinusoid's ratio and
+       its inverse) and definitions-1.1 to definitions-1.3 (the readings of
+       one waveform). tests/records.test angle-1.1 and angle-1.2 check the
+       record, and tests/datasheet.test definitions-read and
+       definitions-missing the datasheet's reading of it. R29 adds the
+       fourth reading.
+
+Fourth review, of the drawn design and of plan step 4b
+------------------------------------------------------
+
+The drawn design, with every row met at seven corners and both cells drawn,
+was read as netlists, benches, records and kit models, and the sparam bench
+was run at tt with the kit spiral's capacitance on the coils. Plan step 4b
+was then read with the same material. Its first draft re-biased for
+240 degrees by the clipped-sinusoid angle and held every coil to half of a
+self-resonance computed with the substrate capacitors grounded, and R27 to
+R29 show why both were wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R26
+     - The coils had no self-capacitance. src/coil.sp was an inductor with
+       series loss, while the kit's own 2 x 4.96 nH spiral,
+       sky130_fd_pr__ind_05_220, has 205 fF across its ends and 224 fF from
+       each end to its substrate resistance, and acts as about 19 nH at
+       2.45 GHz. With its capacitance on the 10 nH input coils and the
+       4.7 nH feed pair, sparam at tt read S11 -2.87 dB and Sdd21 4.41 dB
+       (extracted core, bare-coil design), against -7 dB and 8 dB.
+     - high
+     - Model each coil as the kit spiral nearest at or above its inductance,
+       with that spiral's capacitances and resistances. Retune the input
+       match and the output tank for coils of at most 5.79 nH, and make the
+       feed coils one center-tapped spiral.
+     - The coils bench and the row coil_self_resonance for every coil, and
+       every row of the specification met at the seven corners with the
+       spiral models. The least margins are gain.hg_db 8.82 dB at ss_hot
+       and sparam.s11_max_db -8.33 dB at ss_hot_passives_low. The retune
+       and its attempts are in doc/notes/kit-spiral-coils.md.
+   * - R27
+     - The self-resonance was computed with the substrate capacitors
+       grounded. The draft put ind_05_220's resonance near 2.8 GHz and
+       capped coils at half of it, 3.75 nH at the input and 1.87 nH a side
+       in the feed. The substrate capacitors sit behind 5.36 kohm, and the
+       whole model's reactance crosses zero at 3.53 GHz (ind_05_125's at
+       6.51 GHz). Under the draft's cap the networks would lose 4.7 dB at
+       the input and 3.0 dB at the output, and the gain at ss_hot would fall
+       near 5 dB.
+     - high
+     - Self-resonance is the zero crossing of the whole model's reactance,
+       held at or above 4.9 GHz, twice the carrier. With the kit's sizes
+       that caps a coil at 5.79 nH, and the gain row at ss_hot is the one to
+       watch.
+     - coil_self_resonance (coils.srf_ghz, one end grounded, at least
+       4.9 GHz) reads 6.51 GHz for every coil. gain.hg_db at ss_hot reads
+       8.82 dB, 0.82 dB inside the limit.
+   * - R28
+     - Parasitics added to a fixed series loss take the Q under 8. With the
+       kit's capacitances and resistors the whole model reads Q 5.6 for
+       5.79 nH and 3.5 for the 9.4 nH feed pair at 2.45 GHz, so the rows
+       would be judged with lossier coils than the specification's Q of 8.
+     - medium
+     - Set the series loss so that the whole model reads Q 8 at 2.45 GHz.
+     - The coils bench prints each coil's Q at 2.45 GHz, and the row
+       coil_q holds it within 7.99 to 8.01. Every coil reads 8.00, with
+       7.2 ohm of series loss for 5.79 nH.
+   * - R29
+     - The angle's number depends on its convention. The 1 % share counts
+       the subthreshold tail (1 uA/um at 15 mA in 150 um). The I1/I0 angle
+       counts the flattening at P1dB as conduction instead. An ideal
+       240 degree waveform compressed by 1 dB reads 251.5 degrees by I1/I0,
+       low gain reads wider than high gain at every corner, and re-biasing
+       for 240 degrees by I1/I0 needs a much higher current density, which
+       cost output at ss_hot_passives_low on the schematic.
+     - medium
+     - Keep the 1 % share that the design is sized to (R25). The angle
+       record gives four readings, and the README and the datasheet state
+       the convention and the spread.
+     - `make angle` (doc/angle.md) gives four readings at every corner and
+       mode: the shares above 1 % and 5 % of the peak, the clipped sinusoid
+       of equal I1/I0, and the drive angle 2 acos(-Vov/A) from the gate
+       amplitude and the model's threshold. Known answers in
+       tests/figures.test: an ideal 240 degree clipped sinusoid reads
+       240.0 degrees by I1/I0 and by the drive angle, 238.0 above 1 % and
+       230.3 above 5 %.
+   * - R30
+     - The replica was not a copy of M1. Its 2.6 um fingers fall in
+       nfet_01v8's bin for W of 2 to 3 um and M1's 3 um fingers in the bin
+       for 3 to 5 um, so the two read different thresholds at the same bias
+       and the tracking over the corners compares two fits. Ratios by whole
+       3 um fingers are coarse (50 over 2 is 25, over 3 is 16.7), and
+       150 um over 50 fingers is not exactly 3 um in floating point.
+     - medium
+     - The replica and the gainsel take M1's 3 um by 0.15 um finger, with
+       the ratios set by finger counts, and every finger is netlisted so
+       that it lands in the same bin.
+     - The idle bench prints the threshold of M1 and of the replica at the
+       same bias, both at Vgs = Vds from a supply sweep, on the schematic
+       and on the extracted core at every corner. `make angle` holds the
+       high-gain angle within 225 to 255 degrees at every corner.
+   * - R31
+     - Stability was shown only at the undriven point. At P1dB M1's mean
+       current is nearly three times its quiescent value, while the common
+       mode through the 0.5 nH ground coil held the least mu of the design
+       (1.112 at ff_cold_passives_high, attempt 3 of
+       doc/notes/pae-feed-coil.md, extracted) and falls further as the bias
+       rises.
+     - medium
+     - A common-mode current kick at ct during the linearity-drive run must
+       ring down, and its decay is a row of the project's own at every
+       corner.
+     - common_mode_kick (lin.kick_decay_db_ns, at least 20 dB/ns) at the
+       seven corners: a 2 mA kick into ct after the drive has settled dies
+       away at 81.7 dB/ns at tt and 60.4 dB/ns at worst (ss_hot), with no
+       ring. tests/kick.test checks the decay reading on known responses
+       (kick-1.1 to kick-1.6), its refusals (kick-2.1 to kick-2.6 and the
+       kick-3 cases) and the run before the kick (kick-4.1).
+   * - R32
+     - The reference in the fixture was not the pin table's. The fixture
+       feeds 100 uA with 100 kohm from the supply in parallel, while the
+       pin table gave a constant 100 uA.
+     - low
+     - The pin table gives the reference as the fixture models it.
+     - The README's pin table and the pin table that scripts/datasheet.tcl
+       writes give the reference as 100 uA with 100 kohm from the supply.
+       doc/datasheet.md still gives a constant 100 uA until it is generated
+       again, and signoff/pending lists it among the records not rerun.

@@ -1,19 +1,24 @@
 # Cutsail core, drawn with the sky130A device generators
 
 # finger counts and widths
-set m1_fingers 50
-set m2_fingers 50
-set replica_fingers 3
+set m1_fingers 42
+set m2_fingers 60
+set replica_fingers 2
 set gainsel_fingers 2
 
 set finger_w 3
-set replica_w 2.6
-set gainsel_w 3.12
 set pitch 1.7
 set y_m2 8.7
 set out build/layout/cutsail_core.gds
 set lef build/layout/cutsail_core.lef
 set ports {gp gn dp dn vdd vss iref lg pd}
+
+# LEF direction and use of each port
+set port_kind {
+    gp {input analog} gn {input analog} dp {output analog} dn {output analog}
+    vdd {inout power} vss {inout ground} iref {input analog} lg {input signal}
+    pd {input signal}
+}
 
 # The 5.73 um resistors are drawn 0.51 um long, and the schematic must say
 # the same. At 0.5 um the generator's body is 0.34 um long in Magic, which
@@ -39,7 +44,13 @@ proc pin {text layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     label $text c $layer
     set index [lsearch -exact $ports $text]
-    if {$index >= 0} { port make [expr {$index + 1}] }
+    if {$index >= 0} {
+        global port_kind
+        port make [expr {$index + 1}]
+        lassign [dict get $port_kind $text] class use
+        port class $class
+        port use $use
+    }
 }
 
 # Place a generated device with its origin at (x, y). The generator puts the
@@ -211,9 +222,8 @@ set bus_vss {-8.0 -3.0}
 # bus carries about one side's peak, 2.9 um of metal3 (5 um drawn). Each
 # finger has its own strap of under 1 mA.
 
-# M1 row: input pair, replica and gainsel width, dummies. The replica has
-# 2.6 um fingers and the gainsel 3.12 um ones in a row of 3 um ones. Contact
-# stacks, gate pads and the poly strap follow each unit's own finger width.
+# M1 row: input pair, replica and gainsel width, dummies, every finger
+# M1's own 3 um one
 set count 0
 set iref_x {}
 set replica_x {}
@@ -222,9 +232,8 @@ set gate_x(p) {}
 set gate_x(n) {}
 foreach unit $m1_units {
     lassign $unit x kind nf
-    set w [expr {$kind eq "replica" ? $replica_w : $kind eq "gainsel" ? $gainsel_w : $finger_w}]
-    lassign [finger_span $w] hw lo hi
-    place u[incr count] $x 0 0 sky130::sky130_fd_pr__nfet_01v8 u$count w $w l 0.15 nf $nf guard 0
+    lassign [finger_span $finger_w] hw lo hi
+    place u[incr count] $x 0 0 sky130::sky130_fd_pr__nfet_01v8 u$count w $finger_w l 0.15 nf $nf guard 0
     if {$kind eq "dummy"} {
         rect m1 [expr {$x - 0.595}] [expr {-$hw - 0.39}] [expr {$x + 0.595}] [expr {$hw + 0.39}]
         stack $x $lo -0.2 1 3
@@ -492,11 +501,13 @@ set x_vcas [expr {$rail_x + 2.2}]
 set x_rcas [expr {$x_vcas + 3.5}]
 set x_divider [expr {$x_rcas + 2.4}]
 set x_ccas [expr {$x_vcas + 23.6}]
-set y_rcas 46.5
+set y_vcas 43.0
+set rcas_l 2.5
+set rcas_end [expr {$rcas_l / 2.0}]
+set y_rcas [expr {$y_vcas + $rcas_end + 1.0}]
 set y_rcasb 27.0
 set y_mcasb 5.5
-set y_vcas 43.0
-place rcas $x_rcas $y_rcas 0 sky130::sky130_fd_pr__res_high_po_0p35 rcas w 0.35 l 5
+place rcas $x_rcas $y_rcas 0 sky130::sky130_fd_pr__res_high_po_0p35 rcas w 0.35 l $rcas_l
 place rcasb $x_divider $y_rcasb 0 sky130::sky130_fd_pr__res_high_po_0p35 rcasb w 0.35 l 30
 place xmcasb $x_divider $y_mcasb 0 sky130::sky130_fd_pr__nfet_01v8 xmcasb w 5 l 0.15 nf 2 guard 0
 place ccas $x_ccas $y_row_a 0 sky130::sky130_fd_pr__cap_mim_m3_1 ccas w 30 l 30
@@ -504,13 +515,13 @@ place ccas $x_ccas $y_row_a 0 sky130::sky130_fd_pr__cap_mim_m3_1 ccas w 30 l 30
 # vcas: gate track to both inner ends, on to ccas
 rect m2 [expr {$x_vcas - 0.3}] [lindex $track_vcas 0] [expr {$x_vcas + 0.3}] [expr {$y_vcas + 0.3}]
 rect m2 [expr {$x_vcas - 0.3}] [expr {$y_vcas - 0.3}] [expr {$x_divider + 0.2}] [expr {$y_vcas + 0.3}]
-pad_stack [expr {$x_rcas - 0.16}] [expr {$y_rcas - 4.4}] [expr {$x_rcas + 0.16}] [expr {$y_rcas - 2.6}] 2
+pad_stack [expr {$x_rcas - 0.16}] [expr {$y_rcas - $rcas_end - 1.9}] [expr {$x_rcas + 0.16}] [expr {$y_rcas - $rcas_end - 0.1}] 2
 pad_stack [expr {$x_divider - 0.16}] [expr {$y_rcasb + 15.1}] [expr {$x_divider + 0.16}] [expr {$y_rcasb + 16.9}] 4
 rect m4 [expr {$x_divider - 0.19}] [expr {$y_rcasb + 15.07}] [expr {$x_ccas - 14.5}] [expr {$y_rcasb + 16.93}]
 
 # rcas top end to the vdd bus
-pad_stack [expr {$x_rcas - 0.16}] [expr {$y_rcas + 2.6}] [expr {$x_rcas + 0.16}] [expr {$y_rcas + 4.4}] 4
-rect m4 [expr {$x_rcas - 0.4}] [expr {$y_rcas + 2.6}] [expr {$x_rcas + 0.4}] 55.0
+pad_stack [expr {$x_rcas - 0.16}] [expr {$y_rcas + $rcas_end + 0.1}] [expr {$x_rcas + 0.16}] [expr {$y_rcas + $rcas_end + 1.9}] 4
+rect m4 [expr {$x_rcas - 0.4}] [expr {$y_rcas + $rcas_end + 0.1}] [expr {$x_rcas + 0.4}] 55.0
 rect m4 -80 53.0 [expr {$x_rcas + 0.4}] 55.0
 
 # casb: xmcasb's drain, the middle column, up to rcasb's lower end
@@ -552,7 +563,7 @@ rect m3 [expr {$x_ccas - 12}] [lindex $bar_vss 0] [expr {$x_ccas - 7}] [expr {$y
 # coupled 1.4 fF into gp against 0.1 fF from dp into gn. Each drops onto its
 # coupling MIM just above the plate contacts, because a via4 over them breaks
 # Magic's MIM contact width rule.
-set cin_w 10.2
+set cin_w 11.8
 set cin_l 3.2
 set y_cin_upper 28.0
 set y_cin_lower 23.2

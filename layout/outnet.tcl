@@ -4,7 +4,7 @@
 set cap_w 21
 set cap_l 21
 set tune_w 12.5
-set tune_l 3
+set tune_l 2.0
 set shunt_w 1.41
 set shunt_l 2
 set center_w 5.73
@@ -54,11 +54,21 @@ proc rect {layer x0 y0 x1 y1} {
 # the LEF gets the pin. The order is the subcircuit's.
 set ports {dp dn ct outp outn vdd vss}
 
+# LEF direction and use of each port. ct is the feed spiral's center tap,
+# fed from vdd through the center-tap resistor.
+set port_kind {
+    dp {input analog} dn {input analog} ct {output power} outp {output analog}
+    outn {output analog} vdd {inout power} vss {inout ground}
+}
+
 proc pin {text layer x0 y0 x1 y1} {
-    global ports
+    global ports port_kind
     rect $layer $x0 $y0 $x1 $y1
     label $text c $layer
     port make [expr {[lsearch -exact $ports $text] + 1}]
+    lassign [dict get $port_kind $text] class use
+    port class $class
+    port use $use
 }
 
 # Place a generated device with its origin at (x, y). The generator puts the

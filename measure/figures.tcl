@@ -293,6 +293,49 @@ proc figures::definitions {table column} {
             clipped_deg [clipped_angle [expr {$fundamental / $dc}]] peak_a $peak i1_a $fundamental i0_a $dc]
 }
 
+# The drive angle 2 acos(-Vov / A): the share of the period in which the
+# gate is above the threshold, with Vov = Vgs - Vth at the operating point
+# and A the fundamental amplitude of Vgs at the drive. A gate that never
+# falls below the threshold reads 360 degrees, one that never reaches it 0.
+proc figures::drive_angle {overdrive amplitude} {
+    if {![string is double -strict $overdrive] || $overdrive != $overdrive} {
+        error "drive angle: overdrive \"$overdrive\" is not a voltage"
+    }
+    if {![string is double -strict $amplitude] || !($amplitude > 0)} {
+        error "drive angle: gate amplitude \"$amplitude\" is not a positive voltage"
+    }
+    set cosine [expr {-$overdrive / $amplitude}]
+    if {$cosine <= -1.0} {
+        return 360.0
+    }
+    if {$cosine >= 1.0} {
+        return 0.0
+    }
+    return [expr {2.0 * acos($cosine) * 180.0 / acos(-1.0)}]
+}
+
+# The threshold and Vgs sit beside the drain current id_NAME as vth_NAME and
+# vgs_NAME. Both are read at the run's first point, its operating point, and
+# Vgs's fundamental over the same last periods as the current.
+proc figures::drive_reading {table column} {
+    variable f0
+    variable periods
+    if {![regexp {^id_(\w+)$} $column -> name]} {
+        error "drain current column $column is not named id_NAME, so its gate columns cannot be found"
+    }
+    set time [table::column $table time]
+    if {[lindex $time 0] != 0} {
+        error [format "run starts at %.4g ns, not at its operating point" [expr {1e9 * [lindex $time 0]}]]
+    }
+    set vth [lindex [tone::real_column $table vth_$name] 0]
+    set vgs [tone::real_column $table vgs_$name]
+    set samples [tone::window $time $vgs $f0 [lindex $time end] $periods 1024]
+    set amplitude [lindex [tone::harmonic $samples 1 $periods] 0]
+    set overdrive [expr {[lindex $vgs 0] - $vth}]
+    return [dict create drive_deg [drive_angle $overdrive $amplitude] vov_v $overdrive vth_v $vth \
+            vgs_v [lindex $vgs 0] gate_amp_v $amplitude]
+}
+
 proc figures::angle {path column} {
     set table [table::read $path]
     set result [powers $table]
@@ -301,13 +344,14 @@ proc figures::angle {path column} {
             [format "# drive %.3f dBm, output %.3f dBm" [dict get $result pin_dbm] [dict get $result pout_dbm]]]
 }
 
-# M1's fingers in the core's netlist
+# Devices in the core's netlist
 # The extracted core has one device a finger, numbered by the extractor, with
 # drain and source either way round; BSIM4 reports a finger's drain current
-# the same way for both, so the bench sums them as they are. Each finger of
-# M1 (p side) is written as its number. The schematic core has M1 as the
-# single device xm1p in xpair, written as -1.
-proc figures::fingers {cells_path raw_path} {
+# and threshold the same way for both, so the benches take them as they are.
+# Each finger is written as its number. The schematic core has M1 (p side) as
+# the single device xm1p in xpair and the replica as xmr in xreplica, each
+# written as -1.
+proc figures::core_rows {cells_path} {
     if {[catch {open $cells_path r} channel]} {
         error "netlist $cells_path: cannot open"
     }
@@ -315,8 +359,7 @@ proc figures::fingers {cells_path raw_path} {
     close $channel
 
     set inside 0
-    set codes {}
-    set schematic 0
+    set rows {}
     foreach row [split $text \n] {
         set row [string tolower [string trim $row]]
         if {[regexp {^\.subckt\s+cutsail_core\s} $row]} {
@@ -329,34 +372,85 @@ proc figures::fingers {cells_path raw_path} {
         if {[string match .ends* $row]} {
             break
         }
-        if {[regexp {^xpair\s.*\spair$} $row]} {
-            set schematic 1
-        } elseif {[regexp {^x(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet_01v8\s} $row -> number drain gate source]} {
-            if {$gate ne "xpair_bp"} {
-                continue
-            }
-            if {[lsort [list $drain $source]] eq {cp vss}} {
-                lappend codes $number
-            } else {
-                error "netlist $cells_path: device x$number on xpair_bp runs from $drain to $source, not between cp and vss"
-            }
-        }
+        lappend rows $row
     }
     if {!$inside} {
         error "netlist $cells_path: no subcircuit cutsail_core"
     }
+    return $rows
+}
+
+# {number drain gate source} of a drawn nfet_01v8, or nothing
+proc figures::drawn_device {row} {
+    if {[regexp {^x(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet_01v8\s} $row -> number drain gate source]} {
+        return [list $number $drain $gate $source]
+    }
+    return {}
+}
+
+proc figures::write_codes {cells_path raw_path name label schematic codes} {
     if {$schematic && [llength $codes] > 0} {
-        error "netlist $cells_path: both the schematic pair and drawn fingers of M1"
+        error "netlist $cells_path: both the schematic device and drawn fingers of $label"
     }
     if {$schematic} {
         set codes {-1}
-    } elseif {[llength $codes] == 0} {
+    }
+    write_raw $raw_path ${name}s $name [lmap code $codes {list $code}]
+    return [list [format "# %s: %s" $label \
+            [expr {$schematic ? "the schematic device" : "[llength $codes] fingers"}]]]
+}
+
+proc figures::fingers {cells_path raw_path} {
+    set codes {}
+    set schematic 0
+    foreach row [core_rows $cells_path] {
+        if {[regexp {^xpair\s.*\spair$} $row]} {
+            set schematic 1
+            continue
+        }
+        lassign [drawn_device $row] number drain gate source
+        if {$gate ne "xpair_bp"} {
+            continue
+        }
+        if {[lsort [list $drain $source]] ne {cp vss}} {
+            error "netlist $cells_path: device x$number on xpair_bp runs from $drain to $source, not between cp and vss"
+        }
+        lappend codes $number
+    }
+    if {!$schematic && [llength $codes] == 0} {
         error "netlist $cells_path: no finger of M1 (gate xpair_bp, between cp and vss)"
     }
+    return [write_codes $cells_path $raw_path finger "M1 (p side)" $schematic $codes]
+}
 
-    write_raw $raw_path fingers finger [lmap code $codes {list $code}]
-    return [list [format "# M1 (p side): %s" \
-            [expr {$schematic ? "the schematic device" : "[llength $codes] fingers"}]]]
+# The replica's fingers have their gate and one end on iref and the other
+# end on vss. The gainsel fingers share the gate but end on sw, and are left
+# out; any other device on iref is refused.
+proc figures::replica_fingers {cells_path raw_path} {
+    set codes {}
+    set schematic 0
+    foreach row [core_rows $cells_path] {
+        if {[regexp {^xreplica\s.*\sreplica$} $row]} {
+            set schematic 1
+            continue
+        }
+        lassign [drawn_device $row] number drain gate source
+        if {$gate ne "iref"} {
+            continue
+        }
+        set ends [lsort [list $drain $source]]
+        if {$ends eq {iref sw}} {
+            continue
+        }
+        if {$ends ne {iref vss}} {
+            error "netlist $cells_path: device x$number on iref runs from $drain to $source, neither the replica (iref to vss) nor gainsel (iref to sw)"
+        }
+        lappend codes $number
+    }
+    if {!$schematic && [llength $codes] == 0} {
+        error "netlist $cells_path: no finger of the replica (gate iref, between iref and vss)"
+    }
+    return [write_codes $cells_path $raw_path replica replica $schematic $codes]
 }
 
 # P1dB search
@@ -507,9 +601,15 @@ proc figures::p1db {mode small_path last_path history_path column} {
         error "$mode search: the last run is not the last line of $history_path"
     }
     set angles [definitions $table $column]
+    set gate [drive_reading $table $column]
     return [list [line ${mode}_angle_deg [dict get $angles angle_deg]] \
             [line ${mode}_angle_5pct_deg [dict get $angles angle_5pct_deg]] \
             [line ${mode}_clipped_deg [dict get $angles clipped_deg]] \
+            [line ${mode}_drive_deg [dict get $gate drive_deg]] \
+            [line ${mode}_vov_v [dict get $gate vov_v]] \
+            [line ${mode}_vth_v [dict get $gate vth_v]] \
+            [line ${mode}_vgs_v [dict get $gate vgs_v]] \
+            [line ${mode}_gate_amp_v [dict get $gate gate_amp_v]] \
             [line ${mode}_i1_ma [expr {1e3 * [dict get $angles i1_a]}]] \
             [line ${mode}_i0_ma [expr {1e3 * [dict get $angles i0_a]}]] \
             [line ${mode}_peak_ma [expr {1e3 * [dict get $angles peak_a]}]] \
@@ -747,9 +847,64 @@ proc figures::settled_mean {table name} {
     return $now
 }
 
+# M1 and the replica at the same bias
+# The supply sweep with pd low holds both gates on iref at DC, both sources
+# and bodies on vss, and moves M1's drain with the cascode divider. Where
+# M1's Vds meets the replica's (its Vgs), the two devices are at the same
+# bias and their thresholds are read there, by straight lines between the
+# sweep points. The sweep must cross exactly once.
+proc figures::threshold_match {table} {
+    set supply [table::column $table v(supply)]
+    set source [tone::real_column $table v(vss)]
+    set drain [tone::real_column $table v(xdut.xcore.cp)]
+    set diode [tone::real_column $table v(iref)]
+    set gate [tone::real_column $table vg_m1]
+    set vth_m1 [tone::real_column $table vth_m1]
+    set vth_replica [tone::real_column $table vth_replica]
+    if {[llength $supply] < 2} {
+        error "supply sweep: [llength $supply] point, two or more were expected"
+    }
+
+    set gap {}
+    foreach d $drain r $diode {
+        lappend gap [expr {$d - $r}]
+    }
+    set crossings {}
+    for {set k 0} {$k < [llength $gap] - 1} {incr k} {
+        set a [lindex $gap $k]
+        set b [lindex $gap $k+1]
+        if {$a == 0.0} {
+            lappend crossings [list $k 0.0]
+        } elseif {$a * $b < 0.0} {
+            lappend crossings [list $k [expr {$a / ($a - $b)}]]
+        }
+    }
+    if {[lindex $gap end] == 0.0} {
+        lappend crossings [list [expr {[llength $gap] - 2}] 1.0]
+    }
+    if {[llength $crossings] != 1} {
+        error [format "supply sweep from %.3f to %.3f V: M1's Vds minus the replica's runs from %.1f to %.1f mV and crosses zero %d times, not once" \
+                [lindex $supply 0] [lindex $supply end] [expr {1e3 * [lindex $gap 0]}] \
+                [expr {1e3 * [lindex $gap end]}] [llength $crossings]]
+    }
+
+    lassign [lindex $crossings 0] k fraction
+    foreach name {supply source drain diode gate vth_m1 vth_replica} {
+        set values [set $name]
+        set x0 [lindex $values $k]
+        set at($name) [expr {$x0 + $fraction * ([lindex $values $k+1] - $x0)}]
+    }
+    return [dict create supply_v $at(supply) vds_v [expr {$at(diode) - $at(source)}] \
+            vth_m1_v $at(vth_m1) vth_replica_v $at(vth_replica) \
+            gate_offset_v [expr {$at(gate) - $at(diode)}]]
+}
+
+# The sweep is written beside the quiescent run, because the bench's post
+# names only the two transient tables.
 proc figures::idle {on_path pd_path} {
     set on [table::read $on_path]
     set pd [table::read $pd_path]
+    set sweep [table::read [file join [file dirname $on_path] idle_vth.txt]]
     set supply [mean_at_end $on v(supply)]
     foreach {key name} {vdd i(vvdd_meter) iref i(viref_meter) left feed_p right feed_n} {
         set quiescent($key) [settled_mean $on $name]
@@ -759,13 +914,26 @@ proc figures::idle {on_path pd_path} {
     }
     set pq [expr {1e3 * $supply * ($quiescent(vdd) + $quiescent(iref))}]
     set ipd [expr {1e6 * ($off(vdd) + $off(iref))}]
+
+    # each device at its own bias, the first point of the quiescent run
+    set own_m1 [lindex [tone::real_column $on vth_m1] 0]
+    set own_replica [lindex [tone::real_column $on vth_replica] 0]
+
+    set match [threshold_match $sweep]
+    set vth_m1 [dict get $match vth_m1_v]
+    set vth_replica [dict get $match vth_replica_v]
     return [list [line pq_mw $pq] [line ipd_ua $ipd] \
             [line side_p_ma [expr {1e3 * $quiescent(left)}]] \
             [line side_n_ma [expr {1e3 * $quiescent(right)}]] \
             [line vdd_on_ma [expr {1e3 * $quiescent(vdd)}]] \
             [line iref_on_ua [expr {1e6 * $quiescent(iref)}]] \
             [line vdd_pd_ua [expr {1e6 * $off(vdd)}]] \
-            [line iref_pd_ua [expr {1e6 * $off(iref)}]]]
+            [line iref_pd_ua [expr {1e6 * $off(iref)}]] \
+            [line vth_m1_v $vth_m1] [line vth_replica_v $vth_replica] \
+            [line vth_diff_mv [expr {1e3 * ($vth_m1 - $vth_replica)}]] \
+            [line vth_supply_v [dict get $match supply_v]] [line vth_vds_v [dict get $match vds_v]] \
+            [line vth_m1_own_v $own_m1] [line vth_replica_own_v $own_replica] \
+            [format "# at the same bias M1's gate is %.2g V from the replica's" [dict get $match gate_offset_v]]]
 }
 
 # Next drive for a run that must reach a given output
@@ -779,16 +947,17 @@ proc figures::drive {path target_dbm raw_path} {
 }
 
 proc figures::main {arguments} {
-    set usage "usage: tclsh figures.tcl func FILE | gain HG LG | lin SMALL DRIVE DEVICES | h2 FILE | idle ON PD | angle FILE COLUMN | drive FILE TARGET_DBM RAW | search SMALL LAST HISTORY RAW | p1db MODE SMALL LAST HISTORY COLUMN | fingers CELLS RAW | stress_step SMALL LAST HISTORY DEVICES RAW | overdrive SMALL LAST HISTORY"
+    set usage "usage: tclsh figures.tcl func FILE | gain HG LG | lin SMALL DRIVE DEVICES | h2 FILE | idle ON PD | angle FILE COLUMN | drive FILE TARGET_DBM RAW | search SMALL LAST HISTORY RAW | p1db MODE SMALL LAST HISTORY COLUMN | fingers CELLS RAW | replica CELLS RAW | stress_step SMALL LAST HISTORY DEVICES RAW | overdrive SMALL LAST HISTORY"
     set bench [lindex $arguments 0]
-    set counts {func 1 gain 2 lin 3 h2 1 idle 2 angle 2 drive 3 search 4 p1db 5 fingers 2 stress_step 5 overdrive 3}
+    set counts {func 1 gain 2 lin 3 h2 1 idle 2 angle 2 drive 3 search 4 p1db 5 fingers 2 replica 2 stress_step 5 overdrive 3}
     if {![dict exists $counts $bench] || [llength $arguments] != [dict get $counts $bench] + 1} {
         error $usage
     }
     if {$bench eq "drive" && ![string is double -strict [lindex $arguments 2]]} {
         error "TARGET_DBM must be a number in dBm, got \"[lindex $arguments 2]\""
     }
-    puts [join [$bench {*}[lrange $arguments 1 end]] \n]
+    set command [expr {$bench eq "replica" ? "replica_fingers" : $bench}]
+    puts [join [$command {*}[lrange $arguments 1 end]] \n]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -401,11 +401,11 @@ proc datasheet::write_data {work sparam compression angle definitions corners} {
     write_file [file join $work datasheet_compression.dat] [join [lrange $lines 0 end-2] \n]\n
 
     set lines [list "# $generated" "# corner number, corner, angle (deg) in high and low gain: above 1 % of the peak," \
-            "# above 5 % of the peak, and the clipped sinusoid of equal I1/I0"]
+            "# above 5 % of the peak, the clipped sinusoid of equal I1/I0, and the drive angle 2 acos(-Vov/A)"]
     set n 0
     foreach corner $corners {
         set values [list [lindex [dict get $angle $corner HG] 3] [lindex [dict get $angle $corner LG] 3]]
-        foreach index {1 2} {
+        foreach index {1 2 3} {
             foreach mode {HG LG} {
                 lappend values [lindex [dict get $definitions $corner $mode] $index]
             }
@@ -535,7 +535,9 @@ plot $angle using 1:3:xticlabels(2) with linespoints linestyle 1 pointtype 7 tit
     $angle using 1:5 with linespoints linestyle 3 pointtype 6 title \"above 5 %, high gain\", \\
     $angle using 1:6 with linespoints linestyle 4 pointtype 6 title \"above 5 %, low gain\", \\
     $angle using 1:7 with linespoints linestyle 1 dashtype 3 pointtype 4 title \"clipped sinusoid, high gain\", \\
-    $angle using 1:8 with linespoints linestyle 2 dashtype 3 pointtype 4 title \"clipped sinusoid, low gain\"
+    $angle using 1:8 with linespoints linestyle 2 dashtype 3 pointtype 4 title \"clipped sinusoid, low gain\", \\
+    $angle using 1:9 with linespoints linestyle 1 dashtype 4 pointtype 2 title \"drive angle, high gain\", \\
+    $angle using 1:10 with linespoints linestyle 2 dashtype 4 pointtype 2 title \"drive angle, low gain\"
 "
     write_file [file join $work datasheet.gp] $text
 }
@@ -607,6 +609,7 @@ proc datasheet::write_markdown {path inputs} {
     foreach {index figure} {
         1 "conduction angle of M1 at P1dB, share above 5 % of peak"
         2 "conduction angle of M1 at P1dB, clipped sinusoid of equal I1/I0"
+        3 "conduction angle of M1 at P1dB, drive angle 2 acos(-Vov/A)"
     } {
         foreach {mode label} {HG "high gain" LG "low gain"} {
             lappend other_lines [spread_line "$figure, $label" $definitions $corner_names $mode $index deg extracted $run_name(angle)]
@@ -675,6 +678,10 @@ proc datasheet::write_markdown {path inputs} {
     set sparam_run $run_name(sparam)
     set compression_run $run_name(compression)
     set angle_run $run_name(angle)
+    foreach mode {HG LG} {
+        set readings [lrange [dict get $definitions tt $mode] 0 3]
+        set four($mode) [format "%.1f to %.1f" [tcl::mathfunc::min {*}$readings] [tcl::mathfunc::max {*}$readings]]
+    }
     set overdrive_run $run_name(overdrive)
     set rating [shown $least dBm]
     if {[lindex [dict get $overdrive $least_at] 1]} {
@@ -721,7 +728,7 @@ Two cells are drawn, cutsail_core and outnet, the on-die part of the output netw
 | outp, outn | output | RF output into 100 ohm differential, through the output network |
 | vdd | supply | $vdd_min to $vdd_max V |
 | vss | ground | reaches the board through the package return |
-| iref | input | 100 uA reference into the replica, off while pd is high |
+| iref | input | reference into the replica, 100 uA in parallel with 100 kohm from the supply (about 112 uA at tt), off while pd is high |
 | lg | input | low gain when high, full-swing CMOS |
 | pd | input | power-down when high, overrides lg |
 
@@ -814,7 +821,7 @@ Output power (left axis) and PAE (right axis) against the drive at tt, from the 
 
 ![conduction angle at every corner](datasheet_angle.png)
 
-M1's conduction angle at each mode's P1dB drive, at every corner, three ways. The solid lines are the share of the period in which M1 (p side) carries more than 1 % of its peak current, the definition the bias is sized to: the replica sets it for 240 degrees in high gain, and low gain conducts for less. The dashed lines are the share above 5 % of the peak, and the dotted lines the ideal clipped sinusoid with the same ratio of fundamental to DC current. Every other angle in this datasheet is the 1 % share. Source: extracted. Run: $angle_run.
+M1's conduction angle at each mode's P1dB drive, at every corner, four ways. The solid lines are the share of the period in which M1 (p side) carries more than 1 % of its peak current, the definition the bias is sized to: the replica sets it for 240 degrees in high gain, and low gain conducts for less. The dashed lines are the share above 5 % of the peak, the dotted lines the ideal clipped sinusoid with the same ratio of fundamental to DC current, and the dash-dot lines the drive angle 2 acos(-Vov/A), from M1's overdrive Vov at the operating point and the fundamental amplitude A of its gate-source voltage. At tt the four read $four(HG) degrees in high gain and $four(LG) in low gain. Every other angle in this datasheet is the 1 % share. Source: extracted. Run: $angle_run.
 
 ### Layout
 

@@ -424,7 +424,7 @@ proc datasheet::corner_table {record header corners} {
 namespace eval datasheet {
     variable angle_header {| corner | mode | gain at -20 dBm (dB) | input P1dB (dBm) | output P1dB (dBm) | angle (deg) | peak current (mA) | runs |}
     variable curve_header {| mode | drive (dBm) | extracted output (dBm) | extracted gain (dB) | extracted phase (deg) | supply current (mA) | PAE (%) | model output (dBm) | model gain (dB) | model phase (deg) |}
-    variable definitions_header {| corner | mode | above 1 % of peak (deg) | above 5 % of peak (deg) | clipped sinusoid of equal I1/I0 (deg) | fundamental I1 (mA) | DC I0 (mA) |}
+    variable definitions_header {| corner | mode | above 1 % of peak (deg) | above 5 % of peak (deg) | clipped sinusoid of equal I1/I0 (deg) | drive angle 2 acos(-Vov/A) (deg) | fundamental I1 (mA) | DC I0 (mA) | Vth (V) | Vov (V) | gate amplitude A (V) |}
     variable overdrive_header {| corner | highest safe input (dBm) | output there (dBm) | worst device | its peak Vds (V) | high-gain input P1dB (dBm) | past P1dB (dB) | 3 dB aim | runs |}
     variable p1db_header {| mode | extracted input P1dB (dBm) | extracted output P1dB (dBm) | model input P1dB (dBm) | model output P1dB (dBm) |}
     variable amam_header {| corner | mode | model input P1dB (dBm) | model output P1dB (dBm) | extracted input P1dB (dBm) | extracted output P1dB (dBm) |}
@@ -438,7 +438,7 @@ proc datasheet::read_angle {record corners} {
     return [corner_table $record $angle_header $corners]
 }
 
-# corner -> mode -> {share_1pct share_5pct clipped i1 i0}
+# corner -> mode -> {share_1pct share_5pct clipped drive i1 i0 vth vov amplitude}
 proc datasheet::read_definitions {record corners} {
     variable definitions_header
     return [corner_table $record $definitions_header $corners]

@@ -14,10 +14,10 @@ xpdclamp vbias pd vss pdclamp
 * Input capacitor across the gates, with the series coils the input match.
 * It sits across the pair rather than from each gate to vss, so the common
 * mode does not see the chip ground through it. Two halves in antiparallel
-* give each gate one top and one bottom plate. 69 fF each, sized on the
-* extracted gates for the 5.79 nH coils.
-xcin1 gp gn sky130_fd_pr__cap_mim_m3_1 w=10.2 l=3.2
-xcin2 gn gp sky130_fd_pr__cap_mim_m3_1 w=10.2 l=3.2
+* give each gate one top and one bottom plate. 80 fF each, sized on the
+* extracted gates of the 42-finger pair for the 5.79 nH coils.
+xcin1 gp gn sky130_fd_pr__cap_mim_m3_1 w=11.8 l=3.2
+xcin2 gn gp sky130_fd_pr__cap_mim_m3_1 w=11.8 l=3.2
 
 * supply decoupling, 9.4 pF in six MIMs, damped against the package coil
 xcdec1 vdd dec sky130_fd_pr__cap_mim_m3_1 w=28 l=28

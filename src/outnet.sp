@@ -6,10 +6,12 @@
 xcop dp outp sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xcon dn outn sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
-* Drain tuning, 160 fF across the drains in two halves in antiparallel. The
-* 5.79 nH feed spiral alone is too small for the drains' capacitance.
-xcdp dp dn sky130_fd_pr__cap_mim_m3_1 w=12.5 l=3
-xcdn dn dp sky130_fd_pr__cap_mim_m3_1 w=12.5 l=3
+* Drain tuning, 110 fF across the drains in two halves in antiparallel. The
+* 5.79 nH feed spiral alone is too small for the drains' capacitance. The tank
+* sits a little above the band at tt, which holds the fast corners' gain, and
+* so their angle at P1dB, under 255 degrees.
+xcdp dp dn sky130_fd_pr__cap_mim_m3_1 w=12.5 l=2.0
+xcdn dn dp sky130_fd_pr__cap_mim_m3_1 w=12.5 l=2.0
 
 * 740 ohm from each output to ground keeps the output lossy far from the band
 xrshp outp vss vss sky130_fd_pr__res_high_po w=1.41 l=2

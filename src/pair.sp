@@ -17,18 +17,22 @@ xrsp2 ap bp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrsn1 an bn vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrsn2 an bn vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
-* input devices, 50 fingers of 3 um
-xm1p cp bp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=50 ad=21.75 as=22.62 pd=164.5 ps=171.08
-xm1n cn bn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=50 ad=21.75 as=22.62 pd=164.5 ps=171.08
+* Input devices, 42 fingers of 3 um, a mirror ratio of 21 on the two-finger
+* replica. The count sets 240 degrees at the high-gain P1dB drive at tt.
+xm1p cp bp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=126 nf=42 ad=18.27 as=19.14 pd=138.18 ps=144.76
+xm1n cn bn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=126 nf=42 ad=18.27 as=19.14 pd=138.18 ps=144.76
 
-* cascodes, same size
-xm2p dp vcas cp vss sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=50 ad=21.75 as=22.62 pd=164.5 ps=171.08
-xm2n dn vcas cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=50 ad=21.75 as=22.62 pd=164.5 ps=171.08
+* Cascodes, 60 fingers. Wider than M1, they need less Vgs at the peak
+* current and leave M1 more drain voltage: at ss_hot with passives low the
+* output P1dB is about 1 dB higher than with 50.
+xm2p dp vcas cp vss sky130_fd_pr__nfet_01v8 l=0.15 w=180 nf=60 ad=26.10 as=26.97 pd=197.40 ps=203.98
+xm2n dn vcas cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=180 nf=60 ad=26.10 as=26.97 pd=197.40 ps=203.98
 
-* Cascode gate at 0.84 vdd, from a divider that vbias switches off in
-* power-down. The lower cascode gate brings M1's drain near the replica's,
-* which holds the quiescent current, and the angle, over the corners.
-xrcas vdd vcas vss sky130_fd_pr__res_high_po w=0.35 l=5
+* Cascode gate at 0.9 vdd, from a divider that vbias switches off in
+* power-down. A lower gate brings M1's drain nearer the replica's and holds
+* the quiescent current closer over the corners, but at 0.84 vdd the output
+* P1dB at ss_hot fell to 3 dBm and the angle there rose to 267 degrees.
+xrcas vdd vcas vss sky130_fd_pr__res_high_po w=0.35 l=2.5
 xrcasb vcas casb vss sky130_fd_pr__res_high_po w=0.35 l=30
 xmcasb casb vbias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -2,9 +2,11 @@
 
 .subckt replica iref vbias vss
 
-* Diode copy of M1, 3 fingers of 2.6 um, ratio 19.2. The narrower fingers set
-* M1's current density for 240 degrees at P1dB with the 4.7 nH feed coils.
-xmr iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.8 nf=3 ad=1.51 as=1.51 pd=11.56 ps=11.56
+* Diode copy of M1 on two of its 3 um fingers, so the mirror ratio is M1's
+* finger count over two. Every w here and in pair and gainsel is its nf times
+* 3 um, which ngspice bins by w/nf into nfet_01v8's bin for 3 to 5 um; the idle
+* bench prints M1's and this device's threshold at the same bias.
+xmr iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * Filter, 3 kohm and 3.2 pF in two MIMs under the generator's 30 um limit. It
 * also charges the coupling MIMs through the gate bias resistors, and 5 kohm

@@ -297,7 +297,27 @@ test compression-one-drive {a mode of one drive fails} -body {
 test definitions-read {the angle's other definitions} -body {
     set definitions [datasheet::read_definitions [datasheet::read_record [file join $inputs angle.md] angle] $corners]
     list [dict get $definitions tt HG] [datasheet::spread $definitions $corners LG 2]
-} -result {{200.0 180.0 190.0 8.00 6.00} {160.0 ff_cold_passives_high 180.0 190.0 ff_hot}}
+} -result {{200.0 180.0 190.0 170.0 8.00 6.00 0.730 0.060 0.400} {160.0 ff_cold_passives_high 180.0 190.0 ff_hot}}
+
+test definitions-drive {the drive angle over the corners} -body {
+    set definitions [datasheet::read_definitions [datasheet::read_record [file join $inputs angle.md] angle] $corners]
+    list [datasheet::spread $definitions $corners HG 3] [datasheet::spread $definitions $corners LG 3]
+} -result {{160.0 ff_cold_passives_high 170.0 190.0 ff_hot} {140.0 ff_cold_passives_high 160.0 170.0 ff_hot}}
+
+# At tt the inputs read 200, 180, 190 and 170 degrees in high gain and 10
+# less each in low gain
+test whole-angle-text {the four definitions and their spread at tt, stated once} -body {
+    set folder [scratch angle_text]
+    run_datasheet {*}[options_of $folder]
+    set text [read_scratch [file join $folder doc datasheet.md]]
+    set data [split [string trim [read_scratch [file join $folder work datasheet_angle.dat]]] \n]
+    list [llength [regexp -all -inline {At tt the four read} $text]] \
+            [regexp {At tt the four read 170\.0 to 200\.0 degrees in high gain and 160\.0 to 190\.0 in low gain\.} $text] \
+            [table_line $text "conduction angle of M1 at P1dB, drive angle 2 acos(-Vov/A), low gain"] \
+            [lindex [lsearch -all -inline -not -regexp $data {^(#|$)}] 0]
+} -result [list 1 1 \
+        {| conduction angle of M1 at P1dB, drive angle 2 acos(-Vov/A), low gain | 140.0 (ff_cold_passives_high) | 160.0 | 170.0 (ff_hot) | deg | extracted | `make angle` |} \
+        {0 tt 200 190 180 170 190 180 170 160}]
 
 test definitions-missing {an angle record without the definitions fails} -body {
     set path [makeFile "# Angle\n\n$datasheet::angle_header\n|---|---|---|---|---|---|---|---|\n| tt | HG | 20.00 | -10.00 | 9.00 | 200.0 | 10.00 | 1 |" angle_only.md]

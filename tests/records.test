@@ -273,12 +273,47 @@ test mismatch-count {the sample count must be a number} -body {
 
 # Conduction-angle record
 
-test angle-1.1 {the angle's three definitions beside the P1dB table} -body {
+test angle-1.1 {the angle's four definitions beside the P1dB table} -body {
     lassign [run_record angle_record.tcl [file join $records angle] tt 0123456789ab] status out err
     list $status [record_row $out "tt | HG | 12.57"] [record_row $out "tt | HG | 240.3"] [record_row $out "tt | LG | 217.5"] \
             [regexp {at commit 0123456789ab, at tt only. This is a partial record} $out]
 } -result [list 0 {| tt | HG | 12.57 | -4.38 | 7.20 | 240.3 | 14.58 | 3 |} \
-        {| tt | HG | 240.3 | 216.1 | 224.3 | 8.16 | 5.89 |} {| tt | LG | 217.5 | 200.2 | 234.7 | 8.59 | 6.40 |} 1]
+        {| tt | HG | 240.3 | 216.1 | 224.3 | 199.5 | 8.16 | 5.89 | 0.731 | 0.071 | 0.420 |} \
+        {| tt | LG | 217.5 | 200.2 | 234.7 | 185.3 | 8.59 | 6.40 | 0.731 | 0.030 | 0.650 |} 1]
+
+# High gain reads 199.5 (drive) to 240.3 (1 %), low gain 185.3 (drive) to
+# 234.7 (clipped sinusoid)
+test angle-1.1b {the spread of the four at tt is given once, beside the definition} -body {
+    lassign [run_record angle_record.tcl [file join $records angle] tt 0123456789ab] status out err
+    set sentence {At tt the four definitions below read 199.5 to 240.3 degrees in high gain, a spread of 40.8, and 185.3 to 234.7 in low gain, a spread of 49.4.}
+    list $status [llength [regexp -all -inline {At tt the four} $out]] [string first $sentence $out] \
+            [expr {[string first $sentence $out] > [string first "unless it says otherwise." $out]}]
+} -match glob -result {0 1 [1-9]* 1}
+
+test angle-1.1c {a run without tt says it gives no spread} -setup {
+    set folder [scratch_copy angle]
+    file rename [file join $folder spec angle tt] [file join $folder spec angle ss_hot]
+} -body {
+    lassign [run_record angle_record.tcl $folder ss_hot 0123456789ab] status out err
+    list $status [regexp {The spread of the four definitions below is quoted at tt, which this run does not hold.} $out] \
+            [regexp {At tt the four} $out]
+} -cleanup {
+    file delete -force $folder
+} -result {0 1 0}
+
+test angle-1.1d {a post.log without the drive angle writes nothing} -body {
+    set folder [scratch_copy angle]
+    set path [file join $folder spec angle tt post.log]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line {^hg_drive_deg = .*\n} $text {}]
+    close $channel
+    run_record angle_record.tcl $folder tt 0123456789ab
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {1 {} {angle_record: *post.log holds no hg_drive_deg}}
 
 test angle-1.2 {a post.log without the 5 % share writes nothing} -body {
     set folder [scratch_copy angle]

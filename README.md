@@ -15,7 +15,7 @@ pd ──── pdclamp (vbias to vss)
 vdd ── on-core decoupling, 9.4 pF with 12 Ω in series ── vss
 ```
 
-The coils are the only parts outside the drawn cells, as lumped models (next section). The 138 fF input capacitor across the gates is drawn in cutsail_core. outnet is the drawn part of the output network, a leaf cell beside cutsail_core. It holds the two 0.89 pF output capacitors, the 160 fF drain tuning capacitor across the drains, the two 740 ohm shunts and the 34 ohm center-tap resistor from vdd to ct, the center tap of the feed spiral that supplies both drains. The benches simulate both cells extracted. Only nfet_01v8, cap_mim_m3_1 and res_high_po are used.
+Only the coils are outside the drawn cells: the two input coils and the center-tapped feed spiral. Each is a lumped model in src/coil.sp that takes the capacitances and resistances of the kit spiral nearest at or above its inductance (sky130_fd_pr__ind_03_90, ind_05_125 or ind_05_220), with its series loss set so that the whole model reads a Q of 8 at 2.45 GHz, and each resonates at or above 4.9 GHz (next section). The 138 fF input capacitor across the gates is drawn in cutsail_core. outnet is the drawn part of the output network, a leaf cell beside cutsail_core. It holds the two 0.89 pF output capacitors, the 160 fF drain tuning capacitor across the drains, the two 740 ohm shunts and the 34 ohm center-tap resistor from vdd to ct, the center tap of the feed spiral that supplies both drains. The benches simulate both cells extracted. Only nfet_01v8, cap_mim_m3_1 and res_high_po are used.
 
 ## Coils
 
@@ -167,7 +167,7 @@ The mismatch record runs on the schematic, where each input device is one instan
 | outp, outn | output | RF output into 100 ohm differential, through the output network |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | reaches the board through the package return |
-| iref | input | 100 uA reference into the replica, off while pd is high |
+| iref | input | reference into the replica, 100 uA in parallel with 100 kohm from the supply as the fixture models it (about 112 uA at tt), off while pd is high |
 | lg | input | low gain when high, 1.8 V CMOS, drives an NMOS gate |
 | pd | input | power-down when high, overrides lg |
 

@@ -21,21 +21,22 @@ and no run of `make angle` gave them.
 | ff_cold_passives_high | LG | 21.00 | -8.00 | 12.00 | 170.0 | 17.00 | 1 |
 
 The figures under the table are not read. In the table below the 5 % share
-is 20 degrees under the 1 % share and the clipped sinusoid 10 degrees under.
+is 20 degrees under the 1 % share, the clipped sinusoid 10 degrees under and
+the drive angle 30 degrees under.
 
-| corner | mode | above 1 % of peak (deg) | above 5 % of peak (deg) | clipped sinusoid of equal I1/I0 (deg) | fundamental I1 (mA) | DC I0 (mA) |
-|---|---|---|---|---|---|---|
-| tt | HG | 200.0 | 180.0 | 190.0 | 8.00 | 6.00 |
-| tt | LG | 190.0 | 170.0 | 180.0 | 8.00 | 6.00 |
-| ss_cold | HG | 205.0 | 185.0 | 195.0 | 8.10 | 6.10 |
-| ss_cold | LG | 185.0 | 165.0 | 175.0 | 8.10 | 6.10 |
-| ss_hot | HG | 210.0 | 190.0 | 200.0 | 8.20 | 6.20 |
-| ss_hot | LG | 180.0 | 160.0 | 170.0 | 8.20 | 6.20 |
-| ff_cold | HG | 195.0 | 175.0 | 185.0 | 8.30 | 6.30 |
-| ff_cold | LG | 195.0 | 175.0 | 185.0 | 8.30 | 6.30 |
-| ff_hot | HG | 220.0 | 200.0 | 210.0 | 8.40 | 6.40 |
-| ff_hot | LG | 200.0 | 180.0 | 190.0 | 8.40 | 6.40 |
-| ss_hot_passives_low | HG | 215.0 | 195.0 | 205.0 | 8.50 | 6.50 |
-| ss_hot_passives_low | LG | 175.0 | 155.0 | 165.0 | 8.50 | 6.50 |
-| ff_cold_passives_high | HG | 190.0 | 170.0 | 180.0 | 8.60 | 6.60 |
-| ff_cold_passives_high | LG | 170.0 | 150.0 | 160.0 | 8.60 | 6.60 |
+| corner | mode | above 1 % of peak (deg) | above 5 % of peak (deg) | clipped sinusoid of equal I1/I0 (deg) | drive angle 2 acos(-Vov/A) (deg) | fundamental I1 (mA) | DC I0 (mA) | Vth (V) | Vov (V) | gate amplitude A (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | HG | 200.0 | 180.0 | 190.0 | 170.0 | 8.00 | 6.00 | 0.730 | 0.060 | 0.400 |
+| tt | LG | 190.0 | 170.0 | 180.0 | 160.0 | 8.00 | 6.00 | 0.730 | 0.020 | 0.650 |
+| ss_cold | HG | 205.0 | 185.0 | 195.0 | 175.0 | 8.10 | 6.10 | 0.730 | 0.060 | 0.400 |
+| ss_cold | LG | 185.0 | 165.0 | 175.0 | 155.0 | 8.10 | 6.10 | 0.730 | 0.020 | 0.650 |
+| ss_hot | HG | 210.0 | 190.0 | 200.0 | 180.0 | 8.20 | 6.20 | 0.730 | 0.060 | 0.400 |
+| ss_hot | LG | 180.0 | 160.0 | 170.0 | 150.0 | 8.20 | 6.20 | 0.730 | 0.020 | 0.650 |
+| ff_cold | HG | 195.0 | 175.0 | 185.0 | 165.0 | 8.30 | 6.30 | 0.730 | 0.060 | 0.400 |
+| ff_cold | LG | 195.0 | 175.0 | 185.0 | 165.0 | 8.30 | 6.30 | 0.730 | 0.020 | 0.650 |
+| ff_hot | HG | 220.0 | 200.0 | 210.0 | 190.0 | 8.40 | 6.40 | 0.730 | 0.060 | 0.400 |
+| ff_hot | LG | 200.0 | 180.0 | 190.0 | 170.0 | 8.40 | 6.40 | 0.730 | 0.020 | 0.650 |
+| ss_hot_passives_low | HG | 215.0 | 195.0 | 205.0 | 185.0 | 8.50 | 6.50 | 0.730 | 0.060 | 0.400 |
+| ss_hot_passives_low | LG | 175.0 | 155.0 | 165.0 | 145.0 | 8.50 | 6.50 | 0.730 | 0.020 | 0.650 |
+| ff_cold_passives_high | HG | 190.0 | 170.0 | 180.0 | 160.0 | 8.60 | 6.60 | 0.730 | 0.060 | 0.400 |
+| ff_cold_passives_high | LG | 170.0 | 150.0 | 160.0 | 140.0 | 8.60 | 6.60 | 0.730 | 0.020 | 0.650 |
