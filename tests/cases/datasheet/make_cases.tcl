@@ -23,6 +23,7 @@ set rows {
     coil_self_resonance GHz {6 6 6 6 6 6 6}
     coil_q {} {8 8 8 8 8 8 8}
     common_mode_kick dB/ns {80 60 65 90 95 100 75}
+    replica_threshold mV {0 0 0.1 0 0 -0.1 0}
 }
 set lines [list row,where,value,unit,netlist]
 lappend lines "function_typical,tt,20,dB,configured"
