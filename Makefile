@@ -63,7 +63,7 @@ wake: layout
 	@rm -rf build/wake; \
 	command="$(SIGNOFF) sim $(CONFIG) func wake --corner $(WAKE_CORNERS) -j $(JOBS) --out build/wake"; \
 	echo "$$command"; $$command; \
-	$(call record,wake,tclsh scripts/wake_record.tcl build/wake $(WAKE_CORNERS))
+	$(call record,wake,tclsh scripts/wake_record.tcl build/wake $(WAKE_CORNERS) "$(COMMIT)")
 
 # each bench's run time at tt, from the run folders of the last signoff run
 times:
@@ -115,7 +115,7 @@ crossings: layout
 		command="$(SIGNOFF) sim $(CONFIG) gain lin sparam idle $$options -j $(JOBS) --out build/crossings/$$crossing"; \
 		echo "$$command"; $$command; \
 	done; \
-	$(call record,crossings,tclsh scripts/crossings_record.tcl build/crossings signoff/cutsail.limits.toml $(CROSSINGS))
+	$(call record,crossings,tclsh scripts/crossings_record.tcl build/crossings signoff/cutsail.limits.toml $(CROSSINGS) "$(COMMIT)")
 
 # Mismatch at tt, seeds 1 to MISMATCH_SAMPLES, h2 and gain
 MISMATCH_SAMPLES := 200
@@ -124,7 +124,7 @@ mismatch:
 	@rm -rf build/mismatch; \
 	command="$(SIGNOFF) sim $(CONFIG) h2 gain --schematic --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch"; \
 	echo "$$command"; $$command; \
-	$(call record,mismatch,tclsh scripts/mismatch_record.tcl build/mismatch $(MISMATCH_SAMPLES) signoff/cutsail.limits.toml)
+	$(call record,mismatch,tclsh scripts/mismatch_record.tcl build/mismatch $(MISMATCH_SAMPLES) signoff/cutsail.limits.toml "$(COMMIT)")
 
 # Model records. Each fits the model at its corners with the model bench
 # (whole circuit, extracted core), then runs the model alone.
@@ -132,13 +132,13 @@ amam: model layout
 	@rm -rf build/amam; \
 	command="$(SIGNOFF) sim $(CONFIG) model --corner $(ALL_CORNERS) -j $(JOBS) --out build/amam"; \
 	echo "$$command"; $$command; \
-	$(call record,amam,tclsh scripts/amam_record.tcl build/amam $(ALL_CORNERS) doc/angle.md)
+	$(call record,amam,tclsh scripts/amam_record.tcl build/amam $(ALL_CORNERS) doc/angle.md "$(COMMIT)")
 
 twotone: model layout
 	@rm -rf build/twotone; \
 	command="$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/twotone"; \
 	echo "$$command"; $$command; \
-	$(call record,twotone,tclsh scripts/twotone_record.tcl build/twotone)
+	$(call record,twotone,tclsh scripts/twotone_record.tcl build/twotone "$(COMMIT)")
 
 # the whole circuit at every drive from -30 to 4 dBm, 1 dB apart, beside
 # the model fitted at tt

@@ -186,7 +186,7 @@ The built design was read as netlists, records and plots and run on a clean
 clone, and plan steps 4 and 5 were then read against it. The first draft of
 step 4 took the damping resistors off the DC path to gain efficiency, and
 R14 to R17 show why the damping stays. In this table and the next, figures
-in the last column come from the two-core CI run of 40fb98b, with
+in the last column come from the two-core CI run of 08b1eaa, with
 cutsail_core and outnet extracted from their layouts and the coils as the
 kit-spiral models, unless the row names another run. The single-ended
 variant of plan step 5 is not built yet, so R18 to R20 have no test or run
@@ -214,12 +214,13 @@ so far.
      - Keep the damping. The stretch row is worked through the DC current at
        the pinned output and through the input power, and each attempt is
        recorded.
-     - lin.pae_pct at tt, the stretch row pae: 14.72 %, 0.28 % short. It
+     - lin.pae_pct at tt, the stretch row pae: 13.47 %, 1.53 % short. It
        gates nothing and stands in signoff/pending as pae_stretch (R22).
        The attempts are in doc/notes/pae-feed-coil.md (feed coil and
        replica against the angle's spread, bare coils) and
        doc/notes/kit-spiral-coils.md (the retune for the spiral coils, with
-       the PAE at tt of each attempt).
+       the PAE at tt of each attempt), and doc/notes/true-replica.md
+       (the re-bias for 240 degrees, which cost about 1.3 %).
    * - R15
      - A center tap on vdd would undo the common-mode damping. vdd already
        has 9.4 pF and 12 ohm to vss beside the 1 nH package loop, about
@@ -243,14 +244,14 @@ so far.
      - high
      - Keep it. Record the absolute maximum input at every corner and give
        it in the datasheet.
-     - device_stress (lin.vds_max_v) at the seven corners, 1.45 V at worst
-       (ff_cold). `make overdrive` (doc/overdrive.md) gives the absolute
-       maximum input at every corner, and the datasheet takes its rating
-       from it. That record was made at 271d2ab on the design with bare
-       coils and has not been rerun on the retuned networks (signoff/pending,
-       records). There ff_cold was safe up to -3.94 dBm, 2.50 dB past its
-       P1dB against the 3 dB aimed for (signoff/pending, overdrive_ff_cold,
-       and doc/notes/overdrive-ff-cold.md).
+     - device_stress (lin.vds_max_v) at the seven corners, 1.34 V at worst
+       (ff_cold). `make overdrive` (doc/overdrive.md, 08b1eaa) gives the
+       absolute maximum input at every corner, and the datasheet takes its
+       rating from it. ff_cold is the least, safe up to 1.59 dBm, 7.84 dB
+       past its P1dB, and every other corner is safe above 15 dBm. With the
+       cascode gate at 0.84 vdd ff_cold had been 2.50 dB past P1dB, under
+       the 3 dB aimed for (doc/notes/overdrive-ff-cold.md); the gate at
+       0.9 vdd raises M2's source and met the aim.
    * - R17
      - The output shunts cannot become an on-chip frequency-selective
        damper. At 0.5 GHz each output sees 0.8 pF in series with the feed
@@ -261,8 +262,7 @@ so far.
      - medium
      - Keep the shunts (740 ohm) and draw them in outnet.
      - mu_differential_hg and mu_differential_lg over 0.5 to 8 GHz at the
-       seven corners: least 1.076 and 1.075, both at ss_hot, the low-gain
-       one at 8 GHz. doc/notes/band-edge-mu.md and doc/notes/mu-after-rebias.md
+       seven corners: least 1.085 and 1.083, both at ss_hot. doc/notes/band-edge-mu.md and doc/notes/mu-after-rebias.md
        hold the shunts' history.
    * - R18
      - The single-ended secondary on chip vss carries the even-harmonic
@@ -311,9 +311,9 @@ so far.
      - Make the long benches cheaper, to under 60 minutes on two cores in
        plan step 4 and under 90 with step 5, without dropping any corner,
        sample, row, fault or check. Searches and sweeps stay make targets.
-     - `taskset -c 0,1 bash .ci/run` on a clean clone: 54.0 min (3237 s) at
-       40fb98b and 55.9 min (3351 s) at fe0d8a5, given in the README with
-       each bench's run time (`make times`). The cuts and the figures before
+     - `taskset -c 0,1 bash .ci/run` on a clean clone: 57.5 min (3452 s) at
+       08b1eaa, given in the README with each bench's run time
+       (`make times`). The cuts and the figures before
        and after are in doc/notes/model-run-length.md,
        doc/notes/func-run-length.md, doc/notes/h2-run-length.md and
        doc/notes/run-length-spiral-coils.md. The 90 minute budget of step 5
@@ -327,9 +327,8 @@ so far.
      - While a stretch row is missed, signoff/pending lists it under a key
        of the project's own, with its best figure and the reason.
      - `make signoff`, which `make test` and CI run, prints signoff/pending
-       after the sign-off. It lists pae_stretch with 14.72 % at tt from the
-       CI run and its reason, beside cutsail_se, records and
-       overdrive_ff_cold.
+       after the sign-off. It lists pae_stretch with 13.47 % at tt from the
+       CI run and its reason, beside cutsail_se and schematic_threshold.
    * - R23
      - `make sim` failed on a machine without PDK_ROOT in its environment.
        The Makefile set PDK_ROOT with ?= but did not export it, so Magic's
@@ -413,8 +412,8 @@ R29 show why both were wrong.
        feed coils one center-tapped spiral.
      - The coils bench and the row coil_self_resonance for every coil, and
        every row of the specification met at the seven corners with the
-       spiral models. The least margins are gain.hg_db 8.82 dB at ss_hot
-       and sparam.s11_max_db -8.33 dB at ss_hot_passives_low. The retune
+       spiral models. The least margins are lin.pout_dbm 3.31 dBm at
+       ss_hot_passives_low and sparam.s11_max_db -7.77 dB at ff_hot. The retune
        and its attempts are in doc/notes/kit-spiral-coils.md.
    * - R27
      - The self-resonance was computed with the substrate capacitors
@@ -432,7 +431,7 @@ R29 show why both were wrong.
        watch.
      - coil_self_resonance (coils.srf_ghz, one end grounded, at least
        4.9 GHz) reads 6.51 GHz for every coil. gain.hg_db at ss_hot reads
-       8.82 dB, 0.82 dB inside the limit.
+       9.23 dB, 1.23 dB inside the limit.
    * - R28
      - Parasitics added to a fixed series loss take the Q under 8. With the
        kit's capacitances and resistors the whole model reads Q 5.6 for
@@ -458,10 +457,12 @@ R29 show why both were wrong.
      - `make angle` (doc/angle.md) gives four readings at every corner and
        mode: the shares above 1 % and 5 % of the peak, the clipped sinusoid
        of equal I1/I0, and the drive angle 2 acos(-Vov/A) from the gate
-       amplitude and the model's threshold. Known answers in
-       tests/figures.test: an ideal 240 degree clipped sinusoid reads
-       240.0 degrees by I1/I0 and by the drive angle, 238.0 above 1 % and
-       230.3 above 5 %.
+       amplitude and the model's threshold. At a59a09d (extracted) they
+       read 239.2, 215.1, 219.4 and 203.7 degrees at tt in high gain. Known
+       answers in tests/figures.test: an ideal 240 degree clipped sinusoid
+       reads 240.0 degrees by I1/I0 and by the drive angle, 238.0 above 1 %
+       and 230.3 above 5 %, and a swapped sign or a factor of 2 in the
+       amplitude reads otherwise.
    * - R30
      - The replica was not a copy of M1. Its 2.6 um fingers fall in
        nfet_01v8's bin for W of 2 to 3 um and M1's 3 um fingers in the bin
@@ -474,9 +475,15 @@ R29 show why both were wrong.
        the ratios set by finger counts, and every finger is netlisted so
        that it lands in the same bin.
      - The idle bench prints the threshold of M1 and of the replica at the
-       same bias, both at Vgs = Vds from a supply sweep, on the schematic
-       and on the extracted core at every corner. `make angle` holds the
-       high-gain angle within 225 to 255 degrees at every corner.
+       same bias, both at Vgs = Vds from a supply sweep, and the row
+       replica_threshold holds their difference within 0.5 mV on the
+       extracted core at the seven corners: under 1 nV at every corner. On
+       the schematic, where M1 is one instance of 42 fingers and the kit
+       shifts the threshold at its corners by an instance's whole width,
+       they read 1.9 to 3.1 mV apart outside tt (signoff/pending,
+       schematic_threshold). `make angle` holds the high-gain angle at
+       229.7 to 253.2 degrees over the corners, 239.2 at tt. The design
+       failure on the way is in doc/notes/true-replica.md.
    * - R31
      - Stability was shown only at the undriven point. At P1dB M1's mean
        current is nearly three times its quiescent value, while the common
@@ -490,7 +497,7 @@ R29 show why both were wrong.
        corner.
      - common_mode_kick (lin.kick_decay_db_ns, at least 20 dB/ns) at the
        seven corners: a 2 mA kick into ct after the drive has settled dies
-       away at 81.7 dB/ns at tt and 60.4 dB/ns at worst (ss_hot), with no
+       away at 81.2 dB/ns at tt and 64.5 dB/ns at worst (ss_hot), with no
        ring. tests/kick.test checks the decay reading on known responses
        (kick-1.1 to kick-1.6), its refusals (kick-2.1 to kick-2.6 and the
        kick-3 cases) and the run before the kick (kick-4.1).
@@ -500,7 +507,6 @@ R29 show why both were wrong.
        pin table gave a constant 100 uA.
      - low
      - The pin table gives the reference as the fixture models it.
-     - The README's pin table and the pin table that scripts/datasheet.tcl
-       writes give the reference as 100 uA with 100 kohm from the supply.
-       doc/datasheet.md still gives a constant 100 uA until it is generated
-       again, and signoff/pending lists it among the records not rerun.
+     - The README's pin table and the datasheet's pin table and operating
+       conditions give the reference as 100 uA with 100 kohm from the
+       supply, 110 uA at tt (idle.iref_on_ua in the CI run of 08b1eaa).

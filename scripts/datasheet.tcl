@@ -701,24 +701,24 @@ proc datasheet::write_markdown {path inputs} {
     set text [subst -nocommands -nobackslashes {<!-- $generated Edit the generator, not this file. -->
 # Cutsail datasheet
 
-Cutsail is a 2.45 GHz pseudo-differential class-AB driver amplifier on SKY130. It sits between the upconversion mixer and an external power stage, takes 100 ohm differential in and drives 100 ohm differential out. Each side is a common-source nfet_01v8 of 50 fingers under a cascode of the same size, with no tail. A diode replica of the input device, fed from the 100 uA reference at iref, sets the gate bias at a mirror ratio of 20. Because the replica tracks the input device's threshold, the conduction angle follows process and temperature. Setting lg switches two more fingers in beside the replica, for a smaller angle and less gain, and pd clamps the bias line to ground.
+Cutsail is a 2.45 GHz pseudo-differential class-AB driver amplifier on SKY130. It sits between the upconversion mixer and an external power stage, takes 100 ohm differential in and drives 100 ohm differential out. Each side is a common-source nfet_01v8 of 42 fingers of 3 um under a cascode of 60, with no tail. A diode replica on two of the input device's own fingers, fed from the reference at iref, sets the gate bias at a mirror ratio of 21. Because the replica is the input device's own finger, it reads the same threshold at the same bias, and the conduction angle follows process and temperature. Setting lg switches two more fingers in beside the replica, for a smaller angle and less gain, and pd clamps the bias line to ground.
 
 ## Block diagram
 
 ```
-          off-core, lumped             cutsail_core (drawn)                           outnet (drawn), coils lumped
-inp ──10 nH──┬── gp ──1.8p──┬──50Ω── M1p ── M2p ── dp ──┬──0.8p──┬── outp
-             72f            2.4k       |  vcas: 6k from vdd, 31k to ground    4.3 nH  740Ω
-inn ──10 nH──┴── gn ──1.8p──┼──50Ω── M1n ── M2n ── dn ──┼──0.8p──┼── outn
-                            │          (divider foot switched by vbias)        4.3 nH  740Ω
-                          vbias                                                  └── ct ── 34Ω ── vdd
-iref ── replica (3 x 2.5 um) ── 3k ──┤ 3.2p
+          off-core, lumped               cutsail_core (drawn)                          outnet (drawn), coils lumped
+inp ──5.79 nH── gp ──┬──1.8p──┬──50Ω── M1p ── M2p ── dp ──┬──────┬──0.89p──┬── outp
+                   160f       2.4k      |  vcas 0.9 vdd: 3.5k up, 31k down     │      110f       740Ω
+inn ──5.79 nH── gn ──┴──1.8p──┼──50Ω── M1n ── M2n ── dn ──┼──────┴──0.89p──┼── outn
+                              │          (divider foot switched by vbias)  feed spiral 5.79 nH
+                            vbias                                          center tap ct ── 34Ω ── vdd
+iref ── replica (2 x 3 um) ── 3k ──┤ 3.2p
 lg ──── gainsel (+2 x 3 um, switched in its source)
 pd ──── pdclamp (vbias to vss)
 vdd ── on-core decoupling, 9.4 pF with 12 Ω in series ── vss
 ```
 
-Two cells are drawn, cutsail_core and outnet, the on-die part of the output network. The coils are lumped models with a Q of 8 at 2.45 GHz. A figure marked extracted comes from the whole circuit with both cells extracted from their layouts (capacitance only).
+Two cells are drawn, cutsail_core and outnet, the on-die part of the output network. Only the coils are outside them: the two input coils and the center-tapped feed spiral, lumped models with the capacitances of the kit spiral nearest at or above each (ind_05_125 for all three) and a Q of 8 at 2.45 GHz. A figure marked extracted comes from the whole circuit with both cells extracted from their layouts (capacitance only).
 
 ## Pins
 
@@ -728,7 +728,7 @@ Two cells are drawn, cutsail_core and outnet, the on-die part of the output netw
 | outp, outn | output | RF output into 100 ohm differential, through the output network |
 | vdd | supply | $vdd_min to $vdd_max V |
 | vss | ground | reaches the board through the package return |
-| iref | input | reference into the replica, 100 uA in parallel with 100 kohm from the supply (about 112 uA at tt), off while pd is high |
+| iref | input | reference into the replica, 100 uA in parallel with 100 kohm from the supply (110 uA at tt, idle.iref_on_ua), off while pd is high |
 | lg | input | low gain when high, full-swing CMOS |
 | pd | input | power-down when high, overrides lg |
 
@@ -747,7 +747,7 @@ Cutsail has no logic. lg and pd drive NMOS gates directly (lg the gate of the ga
 | supply, vdd to vss | $vdd_min | $vdd_typ | $vdd_max | V |
 | temperature | $temp_min | $temp_typ | $temp_max | C |
 | RF source and load impedance, differential | | 100 | | ohm |
-| reference current into iref | | 100 | | uA |
+| reference current into iref, 100 uA in parallel with 100 kohm from vdd | | 110 | | uA |
 | lg and pd, low | | 0 | | V |
 | lg and pd, high | | vdd | | V |
 

@@ -299,12 +299,17 @@ proc datasheet::read_record {path target} {
     return [dict create path $path title $title target $target date $date commit $commit text $text]
 }
 
-# The sentence of a record that names its run: the commit and the corners.
-# Corners short of the configuration's make a partial record, which says so.
-proc datasheet::run_scope {commit corners config_path} {
+# The commit a record's run was made at, as the Makefile's COMMIT gives it
+proc datasheet::check_commit {commit} {
     if {![regexp {^[0-9a-f]{7,40}( with local changes)?$} $commit]} {
         error "the run must be named by its commit, got \"$commit\""
     }
+}
+
+# The sentence of a record that names its run: the commit and the corners.
+# Corners short of the configuration's make a partial record, which says so.
+proc datasheet::run_scope {commit corners config_path} {
+    check_commit $commit
     set all [dict keys [dict get [read_config $config_path] corners]]
     foreach corner $corners {
         if {$corner ni $all} {

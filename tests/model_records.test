@@ -11,7 +11,7 @@ proc angle_record {name rows} {
 
 test amam-1.1 {an angle record without its table is refused} -body {
     set angle [makeFile "# Test input\n\nno table here\n" angle_none.md]
-    lassign [run_record amam_record.tcl [makeDirectory amam_empty] tt $angle] status out err
+    lassign [run_record amam_record.tcl [makeDirectory amam_empty] tt $angle 0123456789ab] status out err
     list $status $err
 } -cleanup {
     removeDirectory amam_empty
@@ -19,7 +19,7 @@ test amam-1.1 {an angle record without its table is refused} -body {
 
 test amam-1.2 {a garbled row of the angle record is refused} -body {
     set angle [angle_record angle_garbled.md {"| tt | HG | 12.57 | x | 7.20 | 240.3 | 14.58 | 3 |"}]
-    lassign [run_record amam_record.tcl [makeDirectory amam_empty] tt $angle] status out err
+    lassign [run_record amam_record.tcl [makeDirectory amam_empty] tt $angle 0123456789ab] status out err
     list $status [string match "*garbled row*" $err]
 } -cleanup {
     removeDirectory amam_empty
@@ -32,7 +32,7 @@ test amam-1.3 {a corner without a fitted model is written down as failed} -body 
         "| tt | HG | 12.57 | -4.38 | 7.20 | 240.3 | 14.58 | 3 |"
         "| tt | LG | 9.42 | -0.15 | 8.29 | 217.5 | 17.39 | 3 |"
     }]
-    lassign [run_record amam_record.tcl [makeDirectory amam_empty] tt $angle] status out err
+    lassign [run_record amam_record.tcl [makeDirectory amam_empty] tt $angle 0123456789ab] status out err
     list $status [regexp {\| tt \| HG \| failed \| failed \| -4.38 \| 7.20 \|} $out] \
             [regexp {Failed:\n\n- tt: no fitted model at } $out]
 } -cleanup {
@@ -44,11 +44,34 @@ test amam-1.4 {a corner missing from the angle record is written down as failed}
         "| tt | HG | 12.57 | -4.38 | 7.20 | 240.3 | 14.58 | 3 |"
         "| tt | LG | 9.42 | -0.15 | 8.29 | 217.5 | 17.39 | 3 |"
     }]
-    lassign [run_record amam_record.tcl [makeDirectory amam_empty] ss_hot $angle] status out err
+    lassign [run_record amam_record.tcl [makeDirectory amam_empty] ss_hot $angle 0123456789ab] status out err
     list $status [string match "*ss_hot HG: no extracted P1dB in the angle record*" $out]
 } -cleanup {
     removeDirectory amam_empty
 } -result {1 1}
+
+test amam-1.5 {the record names the commit and corners of its runs} -body {
+    set angle [angle_record angle_commit.md {
+        "| tt | HG | 12.57 | -4.38 | 7.20 | 240.3 | 14.58 | 3 |"
+        "| tt | LG | 9.42 | -0.15 | 8.29 | 217.5 | 17.39 | 3 |"
+    }]
+    lassign [run_record amam_record.tcl [makeDirectory amam_empty] tt $angle "0123456789ab with local changes"] status out err
+    list $status [regexp {\(scripts/amam_record.tcl\) on \d{4}-\d{2}-\d{2} from the runs at commit 0123456789ab with local changes, at tt only\. This is a partial record: ss_cold, ss_hot, ff_cold, ff_hot, ss_hot_passives_low, ff_cold_passives_high were not run\.\n} $out]
+} -cleanup {
+    removeDirectory amam_empty
+} -result {1 1}
+
+test amam-1.6 {a missing or garbled commit writes nothing} -body {
+    set angle [angle_record angle_commit.md {}]
+    set folder [makeDirectory amam_empty]
+    list [run_record amam_record.tcl $folder tt $angle] \
+            [run_record amam_record.tcl $folder tt $angle 0123456789ab-dirty] \
+            [run_record amam_record.tcl $folder tt $angle "with local changes"]
+} -cleanup {
+    removeDirectory amam_empty
+} -result [list {2 {} {usage: tclsh amam_record.tcl FOLDER CORNERS ANGLE_RECORD COMMIT}} \
+        {1 {} {amam record: the run must be named by its commit, got "0123456789ab-dirty"}} \
+        {1 {} {amam record: the run must be named by its commit, got "with local changes"}}]
 
 # Compression and two-tone records
 
@@ -142,11 +165,40 @@ test compression-2.3 {a run without a commit writes nothing} -body {
 } -result {1 {} {compression record: the run must be named by its commit, got ""}}
 
 test twotone-1.1 {no fitted model at tt is refused} -body {
-    lassign [run_record twotone_record.tcl [makeDirectory twotone_empty]] status out err
+    lassign [run_record twotone_record.tcl [makeDirectory twotone_empty] 0123456789ab] status out err
     list $status [string match "twotone record: no fitted model at *" $err]
 } -cleanup {
     removeDirectory twotone_empty
 } -result {1 1}
+
+test twotone-1.2 {a missing or garbled commit writes nothing} -body {
+    set folder [makeDirectory twotone_empty]
+    list [run_record twotone_record.tcl $folder] [run_record twotone_record.tcl $folder ""] \
+            [run_record twotone_record.tcl $folder 0123456789ab0123456789ab0123456789ab01234567]
+} -cleanup {
+    removeDirectory twotone_empty
+} -result [list {2 {} {usage: tclsh twotone_record.tcl FOLDER COMMIT}} \
+        {1 {} {twotone record: the run must be named by its commit, got ""}} \
+        {1 {} {twotone record: the run must be named by its commit, got "0123456789ab0123456789ab0123456789ab01234567"}}]
+
+# compression_case's stand-in model, whose IM3 sits at the numerical floor,
+# so only the sentence and the row count are checked
+test twotone-1.3 {the record names the commit of its run} -body {
+    set folder [makeDirectory twotone_commit]
+    set model [file join $folder spec model tt]
+    file mkdir $model
+    set channel [open [file join $model envelope.model] w]
+    puts $channel ".model envelope cutsail\n+ vdd=1.8\n+ hg_a0=1.45 lg_a0=1.1"
+    close $channel
+    set channel [open [file join $model fit_drives.txt] w]
+    puts $channel "hg -30.000 -10.000\nlg -30.000 -10.000"
+    close $channel
+    lassign [run_record twotone_record.tcl $folder 0123456789ab] status out err
+    list $status [regexp {\(scripts/twotone_record.tcl\) on \d{4}-\d{2}-\d{2} at commit 0123456789ab,\n} $out] \
+            [llength [regexp -all -inline -line {^\| [HL]G \| -?\d+ \|} $out]]
+} -cleanup {
+    removeDirectory twotone_commit
+} -result {0 1 10}
 
 test usage-1.1 {each record refuses a wrong argument count} -body {
     list [lindex [run_record amam_record.tcl a b] 0] [lindex [run_record compression_record.tcl a b] 0] \

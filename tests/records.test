@@ -168,7 +168,7 @@ test deck-wrong-seed {a sample run with another seed} -body {
 # Crossings record
 
 test crossings-marks {misses are marked, figures at their limit are not} -body {
-    lassign [run_record crossings_record.tcl [file join $records crossings] $limits_path tt@1.62] status out err
+    lassign [run_record crossings_record.tcl [file join $records crossings] $limits_path tt@1.62 0123456789ab] status out err
     list $status \
             [record_row $out gain.hg_db] [record_row $out gain.step_db] \
             [record_row $out lin.pout_dbm] [record_row $out lin.vds_max_v] \
@@ -189,7 +189,7 @@ test crossings-marks {misses are marked, figures at their limit are not} -body {
 test crossings-missing-run {a missing run folder fails and is printed as failed} -body {
     set folder [scratch_copy crossings]
     file delete -force [file join $folder tt@1.62 spec lin tt_vdd_1.62]
-    lassign [run_record crossings_record.tcl $folder $limits_path tt@1.62] status out err
+    lassign [run_record crossings_record.tcl $folder $limits_path tt@1.62 0123456789ab] status out err
     list $status [record_row $out lin.pout_dbm] [record_row $out gain.hg_db] \
             [regexp {lin at tt@1.62: no run of lin} $out] $err
 } -cleanup {
@@ -197,14 +197,14 @@ test crossings-missing-run {a missing run folder fails and is printed as failed}
 } -result {1 {| lin.pout_dbm | at least 3 dBm | **FAILED** |} {| gain.hg_db | at least 8 dB | **7.50 misses** |} 1 {crossings_record: some runs gave no figure}}
 
 test crossings-missing-crossing {a crossing that was never run fails} -body {
-    lassign [run_record crossings_record.tcl [file join $records crossings] $limits_path tt@1.62 ss_cold@1.98] status out err
+    lassign [run_record crossings_record.tcl [file join $records crossings] $limits_path tt@1.62 ss_cold@1.98 0123456789ab] status out err
     list $status [record_row $out idle.pq_mw]
 } -result {1 {| idle.pq_mw | at most 30 mW | 5.500 | **FAILED** |}}
 
 test crossings-garbled {a garbled post.log fails and is printed as failed} -body {
     set folder [scratch_copy crossings]
     file copy -force [file join $records post_with_unit.log] [file join $folder tt@1.62 spec gain tt_vdd_1.62 post.log]
-    lassign [run_record crossings_record.tcl $folder $limits_path tt@1.62] status out err
+    lassign [run_record crossings_record.tcl $folder $limits_path tt@1.62 0123456789ab] status out err
     list $status [record_row $out gain.hg_db] [record_row $out gain.step_db] [regexp {unreadable: hg_db = 11.2 dB} $out]
 } -cleanup {
     file delete -force $folder
@@ -215,7 +215,7 @@ test crossings-figure-missing {a post.log without one figure fails that figure} 
     set channel [open [file join $folder tt@1.62 spec idle tt_vdd_1.62 post.log] w]
     puts $channel "pq_mw = 5.5\nipd_ua = 1e-05\nside_p_ma = 1.5"
     close $channel
-    lassign [run_record crossings_record.tcl $folder $limits_path tt@1.62] status out err
+    lassign [run_record crossings_record.tcl $folder $limits_path tt@1.62 0123456789ab] status out err
     list $status [record_row $out idle.side_n_ma] [record_row $out idle.side_p_ma]
 } -cleanup {
     file delete -force $folder
@@ -224,16 +224,32 @@ test crossings-figure-missing {a post.log without one figure fails that figure} 
 test crossings-wrong-supply {a run at another supply fails} -body {
     set folder [scratch_copy crossings]
     file copy -force [file join $records deck_wrong_supply.sp] [file join $folder tt@1.62 spec sparam tt_vdd_1.62 run.sp]
-    lassign [run_record crossings_record.tcl $folder $limits_path tt@1.62] status out err
+    lassign [run_record crossings_record.tcl $folder $limits_path tt@1.62 0123456789ab] status out err
     list $status [record_row $out sparam.mu_dm_hg]
 } -cleanup {
     file delete -force $folder
 } -result {1 {| sparam.mu_dm_hg | at least 1.05 | **FAILED** |}}
 
+test crossings-commit {the record names the commit of its runs} -body {
+    lassign [run_record crossings_record.tcl [file join $records crossings] $limits_path tt@1.62 "0123456789ab with local changes"] status out err
+    list $status [regexp {\(scripts/crossings_record.tcl\) on \d{4}-\d{2}-\d{2} at commit 0123456789ab with local changes from\n} $out]
+} -result {0 1}
+
+test crossings-no-commit {a missing or garbled commit writes nothing} -body {
+    set folder [file join $records crossings]
+    list [run_record crossings_record.tcl $folder $limits_path tt@1.62] \
+            [run_record crossings_record.tcl $folder $limits_path tt@1.62 ss_cold@1.98] \
+            [run_record crossings_record.tcl $folder $limits_path tt@1.62 0123456789AB] \
+            [run_record crossings_record.tcl $folder $limits_path tt@1.62 ""]
+} -result [list {1 {} {usage: tclsh crossings_record.tcl RUN_FOLDER LIMITS CROSSING... COMMIT}} \
+        {1 {} {crossings_record: the run must be named by its commit, got "ss_cold@1.98"}} \
+        {1 {} {crossings_record: the run must be named by its commit, got "0123456789AB"}} \
+        {1 {} {crossings_record: the run must be named by its commit, got ""}}]
+
 # Mismatch record
 
 test mismatch-figures {mean, sigma, worst and misses of three samples} -body {
-    lassign [run_record mismatch_record.tcl [file join $records mismatch] 3 $limits_path] status out err
+    lassign [run_record mismatch_record.tcl [file join $records mismatch] 3 $limits_path 0123456789ab] status out err
     list $status [record_row $out h2.hd2_dbc] [record_row $out gain.hg_db] [record_row $out gain.step_db]
 } -result [list 0 \
         {| h2.hd2_dbc | 3 | -40.00 | 15.00 | **-25.00 misses** (seed 2) | at most -30 dBc | 1 |} \
@@ -241,18 +257,18 @@ test mismatch-figures {mean, sigma, worst and misses of three samples} -body {
         {| gain.step_db | 3 | 3.200 | 1.114 | 4.400 (seed 2) | 2 to 4.5 dB | 0 |}]
 
 test mismatch-missing-sample {fewer samples than asked for fails} -body {
-    lassign [run_record mismatch_record.tcl [file join $records mismatch] 4 $limits_path] status out err
+    lassign [run_record mismatch_record.tcl [file join $records mismatch] 4 $limits_path 0123456789ab] status out err
     list $status [record_row $out gain.hg_db] [regexp {no run folder \S+tt_sample_4} $out]
 } -result {1 {| gain.hg_db | 3 | 10.000 | 1.500 | 8.500 (seed 1) | at least 8 dB | 0 |} 1}
 
 test mismatch-missing-folder {no run folder at all} -body {
-    run_record mismatch_record.tcl [file join $records no_such] 3 $limits_path
+    run_record mismatch_record.tcl [file join $records no_such] 3 $limits_path 0123456789ab
 } -result [list 1 {} "mismatch_record: no run folder at [file join $records no_such spec]"]
 
 test mismatch-garbled {a garbled post.log fails} -body {
     set folder [scratch_copy mismatch]
     file copy -force [file join $records post_nan.log] [file join $folder spec gain tt_sample_3 post.log]
-    lassign [run_record mismatch_record.tcl $folder 3 $limits_path] status out err
+    lassign [run_record mismatch_record.tcl $folder 3 $limits_path 0123456789ab] status out err
     list $status [record_row $out gain.hg_db] [regexp {unreadable: hg_db = nan} $out]
 } -cleanup {
     file delete -force $folder
@@ -261,15 +277,29 @@ test mismatch-garbled {a garbled post.log fails} -body {
 test mismatch-no-switch {a sample without mismatch fails} -body {
     set folder [scratch_copy mismatch]
     file copy -force [file join $records deck_no_mismatch.sp] [file join $folder spec h2 tt_sample_1 run.sp]
-    lassign [run_record mismatch_record.tcl $folder 3 $limits_path] status out err
+    lassign [run_record mismatch_record.tcl $folder 3 $limits_path 0123456789ab] status out err
     list $status [regexp {does not switch the PDK's mismatch on} $out]
 } -cleanup {
     file delete -force $folder
 } -result {1 1}
 
 test mismatch-count {the sample count must be a number} -body {
-    run_record mismatch_record.tcl [file join $records mismatch] three $limits_path
+    run_record mismatch_record.tcl [file join $records mismatch] three $limits_path 0123456789ab
 } -result {1 {} {mismatch_record: the sample count must be a whole number of at least 2, got "three"}}
+
+test mismatch-commit {the record names the commit of its run} -body {
+    lassign [run_record mismatch_record.tcl [file join $records mismatch] 3 $limits_path 0123456789ab] status out err
+    list $status [regexp {h2 gain --schematic --corner tt --samples 3` at commit 0123456789ab,\n} $out]
+} -result {0 1}
+
+test mismatch-no-commit {a missing or garbled commit writes nothing} -body {
+    set folder [file join $records mismatch]
+    list [run_record mismatch_record.tcl $folder 3 $limits_path] \
+            [run_record mismatch_record.tcl $folder 3 $limits_path 012345] \
+            [run_record mismatch_record.tcl $folder 3 $limits_path "0123456789ab with local change"]
+} -result [list {1 {} {usage: tclsh mismatch_record.tcl RUN_FOLDER SAMPLES LIMITS COMMIT}} \
+        {1 {} {mismatch_record: the run must be named by its commit, got "012345"}} \
+        {1 {} {mismatch_record: the run must be named by its commit, got "0123456789ab with local change"}}]
 
 # Conduction-angle record
 
@@ -428,7 +458,7 @@ test overdrive-1.9 {no commit, an unknown corner or no angle record writes nothi
 # Wake-up record
 
 test wake-known {func's read against the long run, with its own movement} -body {
-    lassign [run_record wake_record.tcl [file join $records wake] tt,ss_hot] status out err
+    lassign [run_record wake_record.tcl [file join $records wake] tt,ss_hot 0123456789ab] status out err
     set lines [split $out \n]
     list $status [lsearch -inline $lines "| ss_hot |*"] [lindex $lines end] \
             [regexp {func reads the gain at 470 ns} $out] [regexp {wake reads the same gain at 1500 ns} $out] $err
@@ -439,7 +469,7 @@ test wake-unsettled {a func read 0.1 dB off the long run fails and says so} -bod
     set channel [open [file join $folder spec func tt post.log] w]
     puts $channel "hg_gain_db = 12.4693\n# output moved +0.0450 dB over the last 100 ns"
     close $channel
-    lassign [run_record wake_record.tcl $folder tt,ss_hot] status out err
+    lassign [run_record wake_record.tcl $folder tt,ss_hot 0123456789ab] status out err
     list $status [lindex [split $out \n] end]
 } -cleanup {
     file delete -force $folder
@@ -450,7 +480,7 @@ test wake-no-movement {a func post.log without its movement is refused} -body {
     set channel [open [file join $folder spec func ss_hot post.log] w]
     puts $channel "hg_gain_db = 10.544"
     close $channel
-    lassign [run_record wake_record.tcl $folder tt,ss_hot] status out err
+    lassign [run_record wake_record.tcl $folder tt,ss_hot 0123456789ab] status out err
     list $status $out [string match "wake_record: */ss_hot/post.log holds no settling movement" $err]
 } -cleanup {
     file delete -force $folder
@@ -461,15 +491,29 @@ test wake-stops-differ {func runs of different lengths are refused} -body {
     set channel [open [file join $folder spec func tt func.txt] w]
     puts $channel " time v(outp)\n 4.0e-07 0.1\n 5.5e-07 0.1"
     close $channel
-    lassign [run_record wake_record.tcl $folder tt,ss_hot] status out err
+    lassign [run_record wake_record.tcl $folder tt,ss_hot 0123456789ab] status out err
     list $status $out $err
 } -cleanup {
     file delete -force $folder
 } -result {1 {} {wake_record: func stops at different times at different corners: 550 tt 470 ss_hot}}
 
 test wake-missing-corner {a corner that was not run is refused} -body {
-    lassign [run_record wake_record.tcl [file join $records wake] tt,ff_cold] status out err
+    lassign [run_record wake_record.tcl [file join $records wake] tt,ff_cold 0123456789ab] status out err
     list $status $out [string match "wake_record: no file at */ff_cold/post.log" $err]
 } -result {1 {} 1}
+
+test wake-commit {the record names the commit of its run} -body {
+    lassign [run_record wake_record.tcl [file join $records wake] tt,ss_hot 0123456789abcdef0123456789abcdef01234567] status out err
+    list $status [regexp {`signoff sim signoff/cutsail.toml func wake` at commit 0123456789abcdef0123456789abcdef01234567 on \d{4}-\d{2}-\d{2},\n} $out]
+} -result {0 1}
+
+test wake-no-commit {a missing or garbled commit writes nothing} -body {
+    set folder [file join $records wake]
+    list [run_record wake_record.tcl $folder tt,ss_hot] \
+            [run_record wake_record.tcl $folder tt,ss_hot " with local changes"] \
+            [run_record wake_record.tcl $folder tt,ss_hot 0123456789abcdef0123456789abcdef012345678]
+} -result [list {1 {} {usage: tclsh wake_record.tcl RUN_FOLDER CORNERS COMMIT}} \
+        {1 {} {wake_record: the run must be named by its commit, got " with local changes"}} \
+        {1 {} {wake_record: the run must be named by its commit, got "0123456789abcdef0123456789abcdef012345678"}}]
 
 cleanupTests

@@ -1,7 +1,7 @@
 # Mismatch, test input
 
 Test input for tests/datasheet.test, written by hand. The numbers are made up
-and no run of `make mismatch` gave them.
+and no run of `make mismatch` gave them, at commit 0123456789ab.
 
 | figure | samples | mean | sigma | worst | limit | samples that miss |
 |---|---|---|---|---|---|---|

@@ -1,7 +1,8 @@
 # Two tones, test input
 
 Test input for tests/datasheet.test, written by hand. The numbers are made up
-and no run of `make twotone` gave them. The lowest drive is not the first row.
+and no run of `make twotone` gave them, at commit 0123456789ab. The lowest
+drive is not the first row.
 
 | mode | drive per tone (dBm) | output per tone (dBm) | IM3 (dBc) | OIP3 (dBm) |
 |---|---|---|---|---|
