@@ -335,10 +335,12 @@ so far.
        rc file looked for the kit under HOME and the layout was not drawn.
      - low
      - Export it.
-     - Not run. The Makefile now exports PDK_ROOT (default /opt/pdk), but no
-       run of `env -i PATH=... HOME=... make sim` on a fresh clone is
-       recorded. CI does not cover the case, because .ci/run sets PDK_ROOT
-       itself when it is unset.
+     - `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=<empty folder> make
+       sim` on a fresh clone of 55ff717, with no PDK_ROOT in the
+       environment: the Makefile's exported default (/opt/pdk) let Magic
+       draw both cells, and func and gain ran at tt (gain.hg_db 11.41 dB).
+       CI does not cover the case, because .ci/run sets PDK_ROOT itself
+       when it is unset.
    * - R24
      - The output coupling capacitors were not drawn. The specification
        lists the coupling capacitors among the drawn parts, yet the 0.8 pF

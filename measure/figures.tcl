@@ -400,26 +400,41 @@ proc figures::write_codes {cells_path raw_path name label schematic codes} {
             [expr {$schematic ? "the schematic device" : "[llength $codes] fingers"}]]]
 }
 
-proc figures::fingers {cells_path raw_path} {
+# Codes of the drawn devices with their gate on one net and their ends on
+# one of the pairs in keep (sorted), leaving out those whose ends are in skip
+# and refusing any other.
+# A line that instantiates the schematic block (pattern) marks the
+# schematic, which has no drawn devices.
+proc figures::gated_devices {cells_path pattern gate keep skip refusal what} {
     set codes {}
     set schematic 0
     foreach row [core_rows $cells_path] {
-        if {[regexp {^xpair\s.*\spair$} $row]} {
+        if {[regexp $pattern $row]} {
             set schematic 1
             continue
         }
-        lassign [drawn_device $row] number drain gate source
-        if {$gate ne "xpair_bp"} {
+        lassign [drawn_device $row] number drain gate_net source
+        if {$gate_net ne $gate} {
             continue
         }
-        if {[lsort [list $drain $source]] ne {cp vss}} {
-            error "netlist $cells_path: device x$number on xpair_bp runs from $drain to $source, not between cp and vss"
+        set ends [lsort [list $drain $source]]
+        if {$ends in $skip} {
+            continue
+        }
+        if {$ends ni $keep} {
+            error "netlist $cells_path: device x$number on $gate runs from $drain to $source, $refusal"
         }
         lappend codes $number
     }
     if {!$schematic && [llength $codes] == 0} {
-        error "netlist $cells_path: no finger of M1 (gate xpair_bp, between cp and vss)"
+        error "netlist $cells_path: no finger of $what"
     }
+    return [list $schematic $codes]
+}
+
+proc figures::fingers {cells_path raw_path} {
+    lassign [gated_devices $cells_path {^xpair\s.*\spair$} xpair_bp {{cp vss}} {} \
+            "not between cp and vss" "M1 (gate xpair_bp, between cp and vss)"] schematic codes
     return [write_codes $cells_path $raw_path finger "M1 (p side)" $schematic $codes]
 }
 
@@ -427,29 +442,9 @@ proc figures::fingers {cells_path raw_path} {
 # end on vss. The gainsel fingers share the gate but end on sw, and are left
 # out; any other device on iref is refused.
 proc figures::replica_fingers {cells_path raw_path} {
-    set codes {}
-    set schematic 0
-    foreach row [core_rows $cells_path] {
-        if {[regexp {^xreplica\s.*\sreplica$} $row]} {
-            set schematic 1
-            continue
-        }
-        lassign [drawn_device $row] number drain gate source
-        if {$gate ne "iref"} {
-            continue
-        }
-        set ends [lsort [list $drain $source]]
-        if {$ends eq {iref sw}} {
-            continue
-        }
-        if {$ends ne {iref vss}} {
-            error "netlist $cells_path: device x$number on iref runs from $drain to $source, neither the replica (iref to vss) nor gainsel (iref to sw)"
-        }
-        lappend codes $number
-    }
-    if {!$schematic && [llength $codes] == 0} {
-        error "netlist $cells_path: no finger of the replica (gate iref, between iref and vss)"
-    }
+    lassign [gated_devices $cells_path {^xreplica\s.*\sreplica$} iref {{iref vss}} {{iref sw}} \
+            "neither the replica (iref to vss) nor gainsel (iref to sw)" \
+            "the replica (gate iref, between iref and vss)"] schematic codes
     return [write_codes $cells_path $raw_path replica replica $schematic $codes]
 }
 
