@@ -311,9 +311,10 @@ so far.
      - Make the long benches cheaper, to under 60 minutes on two cores in
        plan step 4 and under 90 with step 5, without dropping any corner,
        sample, row, fault or check. Searches and sweeps stay make targets.
-     - `taskset -c 0,1 bash .ci/run` on a clean clone: 57.5 min (3452 s) at
-       08b1eaa, given in the README with each bench's run time
-       (`make times`). The cuts and the figures before
+     - `taskset -c 0,1 bash .ci/run` on a clean clone: 51.8 min (3108 s) at
+       6261e8e, and 57.5 min (3452 s) at 08b1eaa with the records running
+       on the machine's other cores, given in the README with each bench's
+       run time (`make times`). The cuts and the figures before
        and after are in doc/notes/model-run-length.md,
        doc/notes/func-run-length.md, doc/notes/h2-run-length.md and
        doc/notes/run-length-spiral-coils.md. The 90 minute budget of step 5

@@ -1,8 +1,8 @@
 # Cutsail
 
-Cutsail is a 2.45 GHz pseudo-differential class-AB driver for the Wi-Fi transmitter of a network-bridge chip on SKY130. It sits between the upconversion mixer and an external power stage, takes 100 ohm differential in and drives 100 ohm differential out, from a 1.8 V supply. Each side is a common-source nfet_01v8 of 42 fingers of 3 um under a cascode of 60, with no tail. A diode replica of the input device, two of its own 3 um fingers fed from the reference, sets the gate bias at a mirror ratio of 21, about 2.2 mA a side. The ratio is set by finger counts so that the input device conducts for 240 degrees at the high-gain P1dB drive, and because the replica is the input device's own finger in the same model bin, it reads the same threshold at the same bias and the angle follows process and temperature. The cascode gates sit at 0.9 vdd, from a divider that vbias switches off in power-down. lg switches two more fingers in beside the replica, which halves the ratio, for a smaller angle and 3.1 to 3.8 dB less gain. pd clamps the bias line to ground.
+Cutsail is a 2.45 GHz pseudo-differential class-AB driver for the Wi-Fi transmitter of a network-bridge chip on SKY130. It sits between the upconversion mixer and an external power stage, takes 100 ohm differential in and drives 100 ohm differential out, from a 1.8 V supply. Each side is a common-source nfet_01v8 of 42 fingers of 3 um under a cascode of 60, with no tail. A diode replica of the input device, two of its own 3 um fingers fed from the reference, sets the gate bias at a mirror ratio of 21, about 2.2 mA a side. The ratio is set by finger counts so that the input device conducts for 240 degrees at the high-gain P1dB drive, and because the replica is the input device's own finger in the same model bin, it reads the same threshold at the same bias (extracted, at every corner) and the angle follows process and temperature. The cascode gates sit at 0.9 vdd, from a divider that vbias switches off in power-down. lg switches two more fingers in beside the replica, which halves the ratio, for a smaller angle and 3.1 to 3.8 dB less gain. pd clamps the bias line to ground.
 
-Every angle quoted here is the share of the period in which the input device's drain current is above 1 % of its peak, the definition the bias is sized to. No reading of a conduction angle is free of a convention, and the others read lower on the same waveform. At tt in high gain the share above 5 % of the peak, the clipped sinusoid with the same ratio of fundamental to DC current and the drive angle 2 acos(-Vov/A) from the gate swing read 215.1, 219.4 and 203.7 degrees where the 1 % share reads 239.2 (doc/angle.md, `make angle` at 08b1eaa's circuit, extracted).
+Every angle quoted here is the share of the period in which the input device's drain current is above 1 % of its peak, the definition the bias is sized to. No reading of a conduction angle is free of a convention, and the others read lower on the same waveform. At tt in high gain the share above 5 % of the peak, the clipped sinusoid with the same ratio of fundamental to DC current and the drive angle 2 acos(-Vov/A) from the gate swing read 215.1, 219.4 and 203.7 degrees where the 1 % share reads 239.2 (doc/angle.md, `make angle` at a59a09d, extracted).
 
 ```
           off-core, lumped               cutsail_core (drawn)                          outnet (drawn), coils lumped
@@ -36,7 +36,7 @@ The self-resonance and Q are from the coils bench (`signoff sim signoff/cutsail.
 
 ![cutsail_core layout](doc/layout.png)
 
-layout/cutsail_core.tcl draws cutsail_core in Magic from the kit's device generators. It takes 29,132 um2, the figure cutsail_core.area_um2 of the LVS check in the two-core CI run of 08b1eaa. The input devices sit in one row, interdigitated p n n p outwards from the middle and mirrored, so both sides share a centroid, with dummies at both ends. The replica and the gainsel fingers are the same 3 um fingers and sit at that centroid in the same row, replica in the middle. The cascodes take the same slots in the row above, and their ten extra fingers a side run on past the input row's dummies. The coupling MIMs, bias and gate resistors, the cascode gate divider and its MIM, the replica filter, the clamp, the switch and the supply decoupling surround them, with substrate taps. The nine ports are pins on metal, each made a port in the subcircuit's order with its LEF direction and use (vdd power, vss ground, the RF and control pins inputs and outputs), and the nets that benches probe (cp, cn, sw, casb, vbias) and the gate nodes are labelled in the top cell. Drain, source and vss wires are sized for 20 mA of peak drain current a side as if it were DC. The largest peak at P1dB in doc/angle.md is 22.5 mA (low gain, ff_cold_passives_high), 12 % over that figure, while the mean drain current there is 8.3 mA. `make layout` writes the GDS and the LEF abstract (build/layout/cutsail_core.lef, nine PINs and the rest as obstruction) under build/, and doc/layout.png is written from the GDS by layout/png.py (`make layout-png`).
+layout/cutsail_core.tcl draws cutsail_core in Magic from the kit's device generators. It takes 29,132 um2, the figure cutsail_core.area_um2 of the LVS check in the two-core CI run of 08b1eaa. The input devices sit in one row, interdigitated p n n p outwards from the middle and mirrored, so both sides share a centroid, with dummies at both ends. The replica and the gainsel fingers are the same 3 um fingers and sit at that centroid in the same row, replica in the middle. The cascodes take the same slots in the row above, which runs on past the input row's dummies with the cascodes' 18 extra fingers a side. The coupling MIMs, bias and gate resistors, the cascode gate divider and its MIM, the replica filter, the clamp, the switch and the supply decoupling surround them, with substrate taps. The nine ports are pins on metal, each made a port in the subcircuit's order with its LEF direction and use (vdd power, vss ground, the RF and control pins inputs and outputs), and the nets that benches probe (cp, cn, sw, casb, vbias) and the gate nodes are labelled in the top cell. Drain, source and vss wires are sized for 20 mA of peak drain current a side as if it were DC. The largest peak at P1dB in doc/angle.md is 22.5 mA (low gain, ff_cold_passives_high), 12 % over that figure, while the mean drain current there is 8.3 mA. `make layout` writes the GDS and the LEF abstract (build/layout/cutsail_core.lef, nine PINs and the rest as obstruction) under build/, and doc/layout.png is written from the GDS by layout/png.py (`make layout-png`).
 
 The input capacitor is drawn as two halves of 11.8 x 3.2 um (80 fF each) in antiparallel, stacked on the axis above the cascode row so that each gate has one top plate and one bottom plate. gp and gn reach them on metal5 bridges that are mirror images of each other. Each bridge rises from its coupling MIM's top plate, crosses its own side's drain bus and runs in to the capacitor 2.6 um above the dn bus. At that height the dn bus couples 0.56 fF into gp and dp 0.06 fF into gn (Magic's extraction of the drawn core). The wiring adds about 7.7 fF between the gates and 12 to 13 fF from each gate to ground, which the capacitor's size takes into account.
 
@@ -64,13 +64,13 @@ phi(u)  = b0 + b1 u + b2 u^2 + b3 ln(1 + c u^3)
 
 The u and u^2 terms carry the expansion of class AB and the logarithm the compression, which bends over at the knee c. With no square root and no division by a signal, the model is regular at zero drive, where ngspice finds its operating point. Each mode has its own nine parameters, and lg and pd switch between them as they switch the circuit, at half the supply. The input is 100 ohm differential and the output is the voltage into a matched 100 ohm load, from twice that behind 100 ohm. `make model` compiles it with OpenVAF to build/model/cutsail.osdi, which ngspice loads with `osdi` in its .spiceinit.
 
-The model bench (`measure/model.tcl`, a command bench of signoff/cutsail.toml) fits the model at each corner to the whole circuit with cutsail_core and outnet extracted from their layouts. A command bench's $SIGNOFF_NETLIST holds only the cells in its `cell` key, so the bench lists both, and it stops if either is missing. It first runs the circuit at -20 dBm in high gain, which sets the linearity drive (4 dBm less that gain). It then runs both modes at -30 dBm, which fixes the gain and the mode step, at two drives between -20 dBm and the linearity drive, and at four drives past the linearity drive (2.5 to 10 dB past it in high gain, 3.5 to 14 dB in low gain, because low gain compresses about 4 dB later). No fit drive lies within 0.5 dB of either checked drive, and the bench prints them. The -30 dBm point is weighted ten to one, the knee c is taken from a grid of 20 a decade, and the other coefficients by least squares. The bench then runs the fitted model at every drive and prints the model's output error at -20 dBm and at the linearity drive in both modes, as magnitudes. Its 18 transients of the whole circuit take about 4 minutes a corner in CI, where two corners share the two cores (220 s at tt in the two-core CI run of 08b1eaa): the first, at -20 dBm, runs 80 ns, and the other 17 then run in two ngspice processes at once, split so that each simulates about the same time; the low-gain run at the linearity drive runs 120 ns, because its bias creeps for about 100 ns at ss_cold, and the others 30 or 40 ns, each passing the bench's settling test (doc/notes/run-length-spiral-coils.md).
+The model bench (`measure/model.tcl`, a command bench of signoff/cutsail.toml) fits the model at each corner to the whole circuit with cutsail_core and outnet extracted from their layouts. A command bench's $SIGNOFF_NETLIST holds only the cells in its `cell` key, so the bench lists both, and it stops if either is missing. It first runs the circuit at -20 dBm in high gain, which sets the linearity drive (4 dBm less that gain). It then runs both modes at -30 dBm, which fixes the gain and the mode step, at two drives between -20 dBm and the linearity drive, and at four drives past the linearity drive (2.5 to 10 dB past it in high gain, 3.5 to 14 dB in low gain, because low gain compresses about 4 dB later). No fit drive lies within 0.5 dB of either checked drive, and the bench prints them. The -30 dBm point is weighted ten to one, the knee c is taken from a grid of 20 a decade, and the other coefficients by least squares. The bench then runs the fitted model at every drive and prints the model's output error at -20 dBm and at the linearity drive in both modes, as magnitudes. Its 18 transients of the whole circuit take about 4 minutes a corner in CI, where two corners share the two cores (192 s at tt in the two-core CI run of 6261e8e): the first, at -20 dBm, runs 80 ns, and the other 17 then run in two ngspice processes at once, split so that each simulates about the same time; the low-gain run at the linearity drive runs 120 ns, because its bias creeps for about 100 ns at ss_cold, and the others 30 or 40 ns, each passing the bench's settling test (doc/notes/run-length-spiral-coils.md).
 
 Outside its fit drives the model is not trusted, and the records never run it past its highest fit drive. It has no memory at the envelope, so two-tone products hold only as far as the circuit has none at the beat frequency. It carries no harmonics, noise or supply current, and its input is an exact 100 ohm, where the circuit's S11 is -7.8 dB at worst.
 
 ## Results
 
-Every figure below is from the whole circuit with cutsail_core and outnet extracted from their layouts (capacitance only) and the coils as the lumped spiral models above, or from the model fitted to it. They come from the run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 08b1eaa on 2026-12-23, in which all three configurations read SIGNOFF PASS (signoff/cutsail.toml spec 21 of 21 and both faults caught; signoff/cutsail_core.toml and signoff/outnet.toml). The worst corner is named where the row holds at every corner; the seven corners are the five locked ones and the two passives crossings of signoff/cutsail.toml (ss_hot_passives_low, ff_cold_passives_high). [doc/datasheet.md](doc/datasheet.md) is generated from the same run and from the records.
+Every figure below is from the whole circuit with cutsail_core and outnet extracted from their layouts (capacitance only) and the coils as the lumped spiral models above, or from the model fitted to it. They come from the run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 08b1eaa on 2026-12-23, in which all three configurations read SIGNOFF PASS (signoff/cutsail.toml spec 21 of 21 and both faults caught; signoff/cutsail_core.toml and signoff/outnet.toml). The run of 6261e8e, which changes no netlist or layout, read the same values.csv in all three configurations, value for value. The worst corner is named where the row holds at every corner; the seven corners are the five locked ones and the two passives crossings of signoff/cutsail.toml (ss_hot_passives_low, ff_cold_passives_high). [doc/datasheet.md](doc/datasheet.md) is generated from the same run and from the records.
 
 | row | specification | tt | worst corner |
 |---|---|---|---|
@@ -123,24 +123,24 @@ The figures against the budget of the architecture, at tt unless named:
 | wake-up | 300 ns, 400 ns at ss | func's 470 ns gain within 0.002 dB of a 1.5 us run at every corner of doc/wake.md | met |
 | conduction angle at the high-gain P1dB drive, 1 % share | 240 degrees, within 15 | 239.2 degrees at tt, 229.7 to 253.2 over the corners (`make angle`, doc/angle.md, extracted) | met |
 | conduction angle at the low-gain P1dB drive, 1 % share | under the high-gain angle | 210.2 to 218.0 degrees, under it at every corner | met |
-| CI run time | under 30 min on 8 cores, under 120 min on 2 | 57.5 min (3452 s) for the whole `bash .ci/run` pinned to 2 cores on a clean clone of 08b1eaa | met |
+| CI run time | under 30 min on 8 cores, under 120 min on 2 | 51.8 min (3108 s) for the whole `bash .ci/run` pinned to 2 cores on a clean clone of 6261e8e, 57.5 min (3452 s) on 08b1eaa while the records ran on the machine's other six cores | met |
 
 The angle at tt is 0.8 degrees short of 240 because the ratio moves in whole fingers, about 1.5 degrees a finger (schematic, at tt), and ff_hot already sits 1.8 degrees inside the window, so two more fingers would take it out. The output at the linearity drive stays under the budget because the stage there is flat rather than expanding. The least mu is set by the differential mode at 8 GHz, and the input match is held a little off on purpose, because a 5.79 nH coil into the gates' high real part gives more gain unmatched than matched (doc/notes/kit-spiral-coils.md). doc/notes/ keeps the design failures met on the way, with their causes and fixes, and doc/design_review.rst the review of the plan with the run that covers each finding.
 
-Bench run times at tt, read from the run folders of the same two-core CI run (`make times`; h2 is one mismatch sample). They are wall times with the three configurations sharing the two cores, so a bench that ran beside another reads up to twice its CPU time (func ran beside the core's own func).
+Bench run times at tt, read from the run folders of the two-core CI run of 6261e8e (`make times`; h2 is one mismatch sample). They are wall times with the three configurations sharing the two cores, so a bench that ran beside another reads up to twice its CPU time (func ran beside the core's own func).
 
 | bench | run time (s) |
 |---|---|
 | coils | 0 |
-| func | 251 |
-| gain | 22 |
-| lin | 33 |
-| sparam | 3 |
-| h2 | 37 |
-| idle | 20 |
-| model | 220 |
+| func | 270 |
+| gain | 21 |
+| lin | 34 |
+| sparam | 2 |
+| h2 | 42 |
+| idle | 18 |
+| model | 192 |
 
-Magic extracts each finger as its own device, 221 transistors in the core against the schematic's 35, which sets these times. The model bench runs 18 transients of the whole circuit a corner, and the fault that it catches runs it again at every corner: in the same run the rows took 2569 s and the faults 829 s. On the design with bare coils the whole run took 84.5 min pinned to two cores, and four cuts in run length (doc/notes/model-run-length.md, doc/notes/func-run-length.md, doc/notes/h2-run-length.md, doc/notes/run-length-spiral-coils.md) and the model bench's two ngspice processes brought it under 60. ngspice's KLU solver was tried earlier and not taken (doc/notes/klu-solver.md). The run of 08b1eaa shared the machine with the records, which ran on its other six cores.
+Magic extracts each finger as its own device, 221 transistors in the core against the schematic's 35, which sets these times. The model bench runs 18 transients of the whole circuit a corner, and the fault that it catches runs it again at every corner: in the run of 6261e8e the rows took 2435 s and the faults 598 s. On the design with bare coils the whole run took 84.5 min pinned to two cores, and four cuts in run length (doc/notes/model-run-length.md, doc/notes/func-run-length.md, doc/notes/h2-run-length.md, doc/notes/run-length-spiral-coils.md) and the model bench's two ngspice processes brought it under 60. ngspice's KLU solver was tried earlier and not taken (doc/notes/klu-solver.md).
 
 ## Records
 
