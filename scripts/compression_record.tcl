@@ -1,6 +1,8 @@
 # Compression record from the run folders of `make compression`
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] measure model.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root measure model.tcl]
+source [file join $root scripts datasheet_inputs.tcl]
 
 # One sweep folder a drive, named by signoff after the drive
 proc sweep_folder {folder dbm} {
@@ -23,9 +25,7 @@ proc p1db_cells {points} {
 }
 
 proc main {folder drives commit} {
-    if {![regexp {^[0-9a-f]{7,40}( with local changes)?$} $commit]} {
-        error "the run must be named by its commit, got \"$commit\""
-    }
+    datasheet::check_commit $commit
     set drives [split $drives ,]
     set fitted [model::fitted [file join $folder model spec model tt]]
     set failures {}
